@@ -1,33 +1,57 @@
 # CAYDS: second-order switched-capacitor delta-sigma modulator on SKY130.
-#   make run     simulate the modulator and its benches at tt, print the table
+#   make run     every bench at tt, misses marked, the table printed
+#   make layout  the drawn core's GDS into build/gds
 #   make test    pytest of the measurement code, the whole sign-off, the pending list
 #   make tables  remake the gm/ID and delay tables from the kit
 # Both run and test install what they need first (setup).
 
 PYTHON ?= python3
 CONFIG := signoff/cayds.toml
-BENCHES_TT := dcmean ota1_ac int1_step int2_dac switch_ron bias ota1_op ota2_ac comp clkgen dac
+CORE := signoff/int1_core.toml
+# bench:minutes at tt on one core, rounded up from runs of 24 December 2026
+BENCHES_TT := dcmean:10 ota1_ac:1 int1_step:2 int2_dac:1 switch_ron:1 bias:1 ota1_op:1 \
+  ota1_cm:1 ota2_ac:1 ota2_step:1 comp:1 clkgen:1 clkgen_rst:3 dac:1 startup:3
 
-.PHONY: setup run test pytest signoff pending tables clean
+.PHONY: setup run layout png test pytest signoff pending tables clean
 
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is needed (45 or newer)"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff, the project's sign-off tool, is needed"; exit 1; }
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT must hold sky130A"; exit 1; }
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# The modulator and its block benches at the typical corner, one after another.
-run: setup
-	@for b in $(BENCHES_TT); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
-	@echo; cat build/signoff/cayds.sim.dcmean/spec/table.md
+# The drawn core (layout/int1.py): GDS of both leaves and the assembly in build/gds
+layout: setup
+	$(PYTHON) layout/int1.py
+
+# The layout picture in doc/ (needs the klayout Python module)
+png: layout
+	$(PYTHON) layout/png.py
+
+# Every bench at tt, one after another: a missed row is printed as missed;
+# only a bench whose simulation cannot run fails the target.
+run: layout
+	@mkdir -p build/run; fail=""; \
+	for b in $(BENCHES_TT); do n=$${b%%:*}; m=$${b##*:}; \
+	  echo "== $$n, about $$m min: $$(head -n 1 benches/$$n.sp)"; \
+	  signoff sim $(CONFIG) $$n --corner tt > build/run/$$n.log 2>&1; \
+	  grep '^row ' build/run/$$n.log || true; \
+	  if grep -q 'not measured' build/run/$$n.log || ! grep -q '^row ' build/run/$$n.log; then \
+	    echo "$$n did not run: see build/run/$$n.log"; fail="$$fail $$n"; fi; \
+	done; echo; \
+	for b in $(BENCHES_TT); do n=$${b%%:*}; t=build/signoff/cayds.sim.$$n/spec/table.md; \
+	  if [ -f $$t ]; then echo "### $$n"; cat $$t; echo; fi; done; \
+	if [ -n "$$fail" ]; then echo "benches that did not run:$$fail"; exit 1; fi
 
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-# signoff run also compares the locked limits with their copy (check 'lock')
-signoff: setup
-	signoff run $(CONFIG)
+# both configurations; signoff run also compares the locked limits with
+# their copies (check 'lock')
+signoff: layout
+	@status=0; signoff run $(CORE) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -1,12 +1,7 @@
 CAYDS clkgen: phase timing, edges, current and reset release of cayds_clkgen
-* CLK: 1 MHz, 50 %, 1 ns edges, rising at 0.5 us + n us (CLK high is
-* phase 1). RST is high for the first 1.75 us, so the flip-flop must give
-* RSTI = 1 from t = 0 without a clock, and release it on the CLK rise at
-* 2.5 us. Loads: 0.3 pF on every phase output and complement (the switch
-* gates), 0.3 pF on RSTI and RSTIB (the reset switches), and the
-* comparator's clock pin on P1 as 20 fF (the comp bench reads 3.2 fF as
-* clk_pin_ff; the rest is an allowance for the wire to it).
-* Timing is read in the steady cycle that starts at 3.5 us.
+* RST falls at 1.75 us; RSTI falls at the second CLK rise after, 3.5 us
+* loads: 0.3 pF a phase (switch gates), 20 fF comparator clock on P1
+* steady cycle from 4.5 us
 
 VDD vdd 0 {vdd}
 VCLK clk 0 PULSE(0 {vdd} 0.5u 1n 1n {0.5/fclk-1n} {1/fclk})
@@ -29,7 +24,7 @@ CRIB rstib 0 0.3p
 .control
 set num_threads=1
 save vdd clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib i(vdd)
-tran 0.1n 5.6u
+tran 0.1n 6.6u
 let vdd0 = v(vdd)[0]
 let vh = 0.5*vdd0
 let v10 = 0.1*vdd0
@@ -40,26 +35,26 @@ let p2_t0_v = v(p2)[0]
 let rsti_t0_v = v(rsti)[0]
 let rstib_t0_v = v(rstib)[0]
 print p1_t0_v p2_t0_v rsti_t0_v rstib_t0_v
-* steady cycle: CLK rises at 3.5 us (phase 1 starts), falls at 4.0 us
-meas tran tck_r when v(clk)=$&vh rise=4
-meas tran tck_f when v(clk)=$&vh fall=4
-meas tran tp1_r when v(p1)=$&vh rise=1 from=3.5u
-meas tran tp1_f when v(p1)=$&vh fall=1 from=3.5u
-meas tran tp1d_r when v(p1d)=$&vh rise=1 from=3.5u
-meas tran tp1d_f when v(p1d)=$&vh fall=1 from=3.5u
-meas tran tp2_f when v(p2)=$&vh fall=1 from=3.5u
-meas tran tp2_r when v(p2)=$&vh rise=1 from=3.5u
-meas tran tp2d_f when v(p2d)=$&vh fall=1 from=3.5u
-meas tran tp2d_r when v(p2d)=$&vh rise=1 from=3.5u
+* steady cycle: CLK rises at 4.5 us, falls at 5.0 us
+meas tran tck_r when v(clk)=$&vh rise=5
+meas tran tck_f when v(clk)=$&vh fall=5
+meas tran tp1_r when v(p1)=$&vh rise=1 from=4.5u
+meas tran tp1_f when v(p1)=$&vh fall=1 from=4.5u
+meas tran tp1d_r when v(p1d)=$&vh rise=1 from=4.5u
+meas tran tp1d_f when v(p1d)=$&vh fall=1 from=4.5u
+meas tran tp2_f when v(p2)=$&vh fall=1 from=4.5u
+meas tran tp2_r when v(p2)=$&vh rise=1 from=4.5u
+meas tran tp2d_f when v(p2d)=$&vh fall=1 from=4.5u
+meas tran tp2d_r when v(p2d)=$&vh rise=1 from=4.5u
 * complements, for the skew of each gate pair
-meas tran tp1b_f when v(p1b)=$&vh fall=1 from=3.5u
-meas tran tp1b_r when v(p1b)=$&vh rise=1 from=3.5u
-meas tran tp1db_f when v(p1db)=$&vh fall=1 from=3.5u
-meas tran tp1db_r when v(p1db)=$&vh rise=1 from=3.5u
-meas tran tp2b_r when v(p2b)=$&vh rise=1 from=3.5u
-meas tran tp2b_f when v(p2b)=$&vh fall=1 from=3.5u
-meas tran tp2db_r when v(p2db)=$&vh rise=1 from=3.5u
-meas tran tp2db_f when v(p2db)=$&vh fall=1 from=3.5u
+meas tran tp1b_f when v(p1b)=$&vh fall=1 from=4.5u
+meas tran tp1b_r when v(p1b)=$&vh rise=1 from=4.5u
+meas tran tp1db_f when v(p1db)=$&vh fall=1 from=4.5u
+meas tran tp1db_r when v(p1db)=$&vh rise=1 from=4.5u
+meas tran tp2b_r when v(p2b)=$&vh rise=1 from=4.5u
+meas tran tp2b_f when v(p2b)=$&vh fall=1 from=4.5u
+meas tran tp2db_r when v(p2db)=$&vh rise=1 from=4.5u
+meas tran tp2db_f when v(p2db)=$&vh fall=1 from=4.5u
 let clk_to_p1_ns = (tp1_r - tck_r)*1e9
 let clk_to_p2d_ns = (tp2d_r - tck_f)*1e9
 let nonoverlap_12_ns = (tp2_r - tp1d_f)*1e9
@@ -89,22 +84,22 @@ let ntg[1] = tp1_r - tp2db_r
 let nonoverlap_tg_min_ns = vecmin(ntg)*1e9
 * 10-90 % edges of all eight outputs, both directions, in the steady cycle
 let ed = vector(16)
-meas tran e0 trig v(p1) val=$&v10 rise=1 from=3.5u targ v(p1) val=$&v90 rise=1 from=3.5u
-meas tran e1 trig v(p1) val=$&v90 fall=1 from=3.5u targ v(p1) val=$&v10 fall=1 from=3.5u
-meas tran e2 trig v(p1b) val=$&v90 fall=1 from=3.5u targ v(p1b) val=$&v10 fall=1 from=3.5u
-meas tran e3 trig v(p1b) val=$&v10 rise=1 from=3.5u targ v(p1b) val=$&v90 rise=1 from=3.5u
-meas tran e4 trig v(p1d) val=$&v10 rise=1 from=3.5u targ v(p1d) val=$&v90 rise=1 from=3.5u
-meas tran e5 trig v(p1d) val=$&v90 fall=1 from=3.5u targ v(p1d) val=$&v10 fall=1 from=3.5u
-meas tran e6 trig v(p1db) val=$&v90 fall=1 from=3.5u targ v(p1db) val=$&v10 fall=1 from=3.5u
-meas tran e7 trig v(p1db) val=$&v10 rise=1 from=3.5u targ v(p1db) val=$&v90 rise=1 from=3.5u
-meas tran e8 trig v(p2) val=$&v10 rise=1 from=3.5u targ v(p2) val=$&v90 rise=1 from=3.5u
-meas tran e9 trig v(p2) val=$&v90 fall=1 from=3.5u targ v(p2) val=$&v10 fall=1 from=3.5u
-meas tran e10 trig v(p2b) val=$&v90 fall=1 from=3.5u targ v(p2b) val=$&v10 fall=1 from=3.5u
-meas tran e11 trig v(p2b) val=$&v10 rise=1 from=3.5u targ v(p2b) val=$&v90 rise=1 from=3.5u
-meas tran e12 trig v(p2d) val=$&v10 rise=1 from=3.5u targ v(p2d) val=$&v90 rise=1 from=3.5u
-meas tran e13 trig v(p2d) val=$&v90 fall=1 from=3.5u targ v(p2d) val=$&v10 fall=1 from=3.5u
-meas tran e14 trig v(p2db) val=$&v90 fall=1 from=3.5u targ v(p2db) val=$&v10 fall=1 from=3.5u
-meas tran e15 trig v(p2db) val=$&v10 rise=1 from=3.5u targ v(p2db) val=$&v90 rise=1 from=3.5u
+meas tran e0 trig v(p1) val=$&v10 rise=1 from=4.5u targ v(p1) val=$&v90 rise=1 from=4.5u
+meas tran e1 trig v(p1) val=$&v90 fall=1 from=4.5u targ v(p1) val=$&v10 fall=1 from=4.5u
+meas tran e2 trig v(p1b) val=$&v90 fall=1 from=4.5u targ v(p1b) val=$&v10 fall=1 from=4.5u
+meas tran e3 trig v(p1b) val=$&v10 rise=1 from=4.5u targ v(p1b) val=$&v90 rise=1 from=4.5u
+meas tran e4 trig v(p1d) val=$&v10 rise=1 from=4.5u targ v(p1d) val=$&v90 rise=1 from=4.5u
+meas tran e5 trig v(p1d) val=$&v90 fall=1 from=4.5u targ v(p1d) val=$&v10 fall=1 from=4.5u
+meas tran e6 trig v(p1db) val=$&v90 fall=1 from=4.5u targ v(p1db) val=$&v10 fall=1 from=4.5u
+meas tran e7 trig v(p1db) val=$&v10 rise=1 from=4.5u targ v(p1db) val=$&v90 rise=1 from=4.5u
+meas tran e8 trig v(p2) val=$&v10 rise=1 from=4.5u targ v(p2) val=$&v90 rise=1 from=4.5u
+meas tran e9 trig v(p2) val=$&v90 fall=1 from=4.5u targ v(p2) val=$&v10 fall=1 from=4.5u
+meas tran e10 trig v(p2b) val=$&v90 fall=1 from=4.5u targ v(p2b) val=$&v10 fall=1 from=4.5u
+meas tran e11 trig v(p2b) val=$&v10 rise=1 from=4.5u targ v(p2b) val=$&v90 rise=1 from=4.5u
+meas tran e12 trig v(p2d) val=$&v10 rise=1 from=4.5u targ v(p2d) val=$&v90 rise=1 from=4.5u
+meas tran e13 trig v(p2d) val=$&v90 fall=1 from=4.5u targ v(p2d) val=$&v10 fall=1 from=4.5u
+meas tran e14 trig v(p2db) val=$&v90 fall=1 from=4.5u targ v(p2db) val=$&v10 fall=1 from=4.5u
+meas tran e15 trig v(p2db) val=$&v10 rise=1 from=4.5u targ v(p2db) val=$&v90 rise=1 from=4.5u
 let ed[0] = e0
 let ed[1] = e1
 let ed[2] = e2
@@ -122,19 +117,17 @@ let ed[13] = e13
 let ed[14] = e14
 let ed[15] = e15
 let edge_max_ns = vecmax(ed)*1e9
-* reset: RST falls at 1.75 us, in the phase 1 of the cycle at 1.5 us; RSTI
-* must stay high until the CLK rise at 2.5 us (3rd rise) and fall there,
-* before P1 rises in that cycle
-meas tran tck_rel when v(clk)=$&vh rise=3
+* reset: RSTI high until the 4th CLK rise (3.5 us), then falls before P1
+meas tran tck_rel when v(clk)=$&vh rise=4
 meas tran trsti_f when v(rsti)=$&vh fall=1
-meas tran tp1_rel when v(p1)=$&vh rise=3
-meas tran rsti_min_before_v min v(rsti) from=0 to=2.49u
+meas tran tp1_rel when v(p1)=$&vh rise=4
+meas tran rsti_min_before_v min v(rsti) from=0 to=3.49u
 let rsti_release_ns = (trsti_f - tck_rel)*1e9
 let rsti_to_p1_ns = (tp1_rel - trsti_f)*1e9
 meas tran trsti_e trig v(rsti) val=$&v90 fall=1 targ v(rsti) val=$&v10 fall=1
 let rsti_edge_ns = trsti_e*1e9
-* supply current over two steady cycles
-meas tran iavg avg i(vdd) from=3.5u to=5.5u
+* supply current, two steady cycles
+meas tran iavg avg i(vdd) from=4.5u to=6.5u
 let idd_avg_ua = -iavg*1e6
 print nonoverlap_12_ns nonoverlap_21_ns early_late_min_ns early_late_max_ns
 print clk_to_p2d_ns clk_to_p1_ns edge_max_ns complement_skew_ns nonoverlap_tg_min_ns

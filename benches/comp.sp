@@ -1,16 +1,9 @@
-CAYDS comp: decisions, resolve time, hysteresis, current, reset hold and kickback of cayds_comp
-* CLK is P1-like: 1 MHz, rising at 0.5 us + k us, high 480 ns, 0.5 ns
-* edges. RSTI is high from t = 0 and falls at 1.49 us, 10 ns before the P1
-* of cycle 1 (as the clock generator releases it at its CLK rise, before
-* P1). Each input is a source behind 5 kOhm with 0.5 pF at the pin (the
-* second integrator's output); the differential input vd changes in phase
-* 2 (k + 0.25 us) and holds through the next P1:
-*   k = 0, 1   +1 mV    in reset, then the first P1 after RSTI falls: D = 0
-*   k = 2, 3   +1 mV, -1 mV   d_plus, d_minus and resolve_ns (D moves each time)
-*   k = 4..15  -500 mV, +x, +500 mV, -x for x = 1, 0.3, 0.1 mV: a small
-*              decision right after a large opposite one (hysteresis)
-* Common mode {vcm}; +-500 mV differential is +-0.25 V a side.
-
+CAYDS comp: decisions, resolve time, hysteresis, current, reset hold and kickback
+* CLK as P1, rising at 0.5 us + k us; RSTI falls at 1.49 us, before cycle 1's P1
+* input vd changes in phase 2 (k + 0.25 us), held through the next P1:
+*   k = 0, 1: +1 mV, reset then the held first P1: D = 0
+*   k = 2, 3: +1 mV, -1 mV: d_plus, d_minus, resolve_ns
+*   k = 4..15: -500 mV, +x, +500 mV, -x for x = 1, 0.3, 0.1 mV: hysteresis
 VDD vdd 0 {vdd}
 VCLK clk 0 PULSE(0 {vdd} 0.5u 0.5n 0.5n 480n {1/fclk})
 VRSTI rsti 0 PWL(0 {vdd} 1.49u {vdd} 1.4905u 0)
@@ -20,6 +13,7 @@ VD vd 0 PWL(0 0.001 1.25u 0.001 1.26u 0.001 2.25u 0.001 2.26u 0.001 3.25u 0.001 
 + 12.25u -0.0003 12.26u -0.5 13.25u -0.5 13.26u 0.0001 14.25u 0.0001 14.26u 0.5 15.25u 0.5 15.26u -0.0001)
 BSP sp 0 V={vcm}+0.5*v(vd)
 BSN sn 0 V={vcm}-0.5*v(vd)
+* int2's output: 5 kOhm, 0.5 pF
 RSP sp inp 5k
 RSN sn inn 5k
 CINP inp 0 0.5p

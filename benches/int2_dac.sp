@@ -1,29 +1,30 @@
 CAYDS int2_dac: the second integrator with the DAC (design review R10)
-* cayds_int2 with the clock generator, the DAC and the bias; x1 held by the
-* bench at +0.2 V differential, D driven by the bench 1, 1, 0, 0 in cycles
-* 2..5 (changing inside phase 1, as the comparator's latch does).
-* Each phase 2 must move x2 by a2 x1 - (C2b/Cint2) Vref v = 0.1 -+ 0.225 V,
-* and C2b's bottom plates (BP2P/BP2N) must sit at VCM at the end of each
-* phase 1 (held there by cayds_sc2's own P1D switches).
-* Prints: dx2_err_mv (largest error of the four steps), dx2_d1 and dx2_d0
-* (the first step of each sign, V), bp2_p1_mv (largest |BP2 - VCM| at the
-* phase-1 ends), x2_cm_mv (x2's common mode less VCM at the last sample).
+* cayds_int2 with clock generator, DAC and bias; VX1 stands for int1 (x1 =
+* +0.2 V), VD for the comparator (D = 1, 1, 0, 0 in cycles 2..5, moving
+* inside phase 1). Each phase 2 moves x2 by 0.1 -+ 0.225 V; BP2 at VCM at
+* each phase-1 end. References and clock as a board drives them.
 .include cells/cayds_int2.spice
 .param tper={1/fclk}
 .param t0=10n
 VDD vdd 0 {vdd}
-VCM vcm 0 {vcm}
-VRP vrefp 0 {vcm+vref/2}
-VRN vrefn 0 {vcm-vref/2}
+* reference buffer and bond wire
+VCM vcms 0 {vcm}
+RCM vcms vcm 100
+VRP vrefps 0 {vcm+vref/2}
+RRP vrefps vrefp 100
+VRN vrefns 0 {vcm-vref/2}
+RRN vrefns vrefn 100
 IBIAS vdd ibias {ibias}
-VCLK clk 0 PULSE(0 {vdd} {t0} 1n 1n {tper/2-1n} {tper})
-VRST rst 0 PWL(0 {vdd} {1.75*tper} {vdd} {1.75*tper+1n} 0)
+* clock and reset drivers; RSTI falls at cycle 2
+VCLK clks 0 PULSE(0 {vdd} {t0} 1n 1n {tper/2-1n} {tper})
+RCLK clks clk 100
+VRST rsts 0 PWL(0 {vdd} {0.75*tper} {vdd} {0.75*tper+1n} 0)
+RRST rsts rst 100
 VX1P x1p 0 {vcm+0.1}
 VX1N x1n 0 {vcm-0.1}
 .param tc2={t0+2*tper}
 .param tc4={t0+4*tper}
-* D moves a quarter cycle into phase 1, after P2D has fallen (the comparator
-* changes D at the rise of P1, which follows the fall of P2D)
+* D moves inside phase 1, as the latch does
 VD d 0 PWL(0 0 {tc2+tper/4} 0 {tc2+tper/4+1n} {vdd} {tc4+tper/4} {vdd} {tc4+tper/4+1n} 0)
 XCLK clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_clkgen
 XBIAS ibias ib1 ib2 vdd 0 cayds_bias
@@ -36,12 +37,10 @@ CBP1N bp1n 0 0.53p
 CX2P x2p 0 20f
 CX2N x2n 0 20f
 .param tstop={t0+6.5*tper}
-* Tolerances: ngspice's default reltol of 1e-3 let charge on the floating
-* summing nodes wander by ~0.4 mV of x1 over a microsecond, the very size of
-* the 0.1 % band; 1e-4 with Gear integration removes it (design notes).
+* reltol 1e-4 and Gear, as int1_step
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
 .tran 1n {tstop} 0 2n
-* the parameters the control section needs, as constant node voltages
+* parameters for .control
 VPT0 pt0 0 {t0}
 VPTP ptp 0 {tper}
 VPCM pcm 0 {vcm}

@@ -1,26 +1,9 @@
 CAYDS ota1_ac: OTA1 loop gain in its real network, phases held static
-* The design review (R7, R11, R12) and the second review of the plan:
-* cayds_ota1 joined to cayds_sc1 and to the joining-wire estimates of
-* cayds_int1 (cayds_int1_wires), the phases held static, once in phase 2
-* (Cs1 on the summing nodes, bottom plates on the DAC's references) and once
-* in phase 1 (Cs1 on VCM, the outputs loaded by int2's C2a through its
-* switch, cayds_sc2). The loop is not opened: Tian's method (a series
-* voltage and a shunt current injected at the OTA's input pins, two AC runs)
-* gives the return ratio T with every capacitance in place, the summing
-* nodes' included. DC: a 1 GH inductor from each output to its summing node
-* (unity feedback at DC, open from 1 kHz on) and a DC-only common-mode loop
-* that drives CMC by the CMFB's steady-state law CMC = VBC + Vout_cm - VCM
-* through 1 GH; the real CMFB capacitors carry the AC. VBC enters the law
-* clamped at 0.3 V (real VBC is 0.6..0.75 V): unclamped, ss_cold found a false
-* operating point with VBC at -0.9 V, fed through a refresh switch that a
-* negative VBC turns on, into the ideal source.
-* Figures:
-*   out_cm        output common mode (V), phase 2 copy; must be vcm +- 20 mV
-*   gain_db       OTA open-loop gain at 1 Hz, Vout_dm / Vin_dm at its pins
-*   gbw_mhz       unity-gain frequency of that gain (phase 2 load)
-*   beta          |T| / |A| at 100 kHz: the feedback factor the loop sees
-*   pm_p2_deg, pm_p1_deg, pm_deg (the lower), ugf_p2_mhz, ugf_p1_mhz
-.include cells/cayds_int1.spice
+* OTA1 + sc1 + joining-wire estimates; phase 2 (DAC on Cs1), phase 1 (int2's C2a)
+* Tian's double injection at the OTA's pins: T with every capacitance in place
+* DC: 1 GH from outputs to summing nodes; CMFB steady-state law on CMC
+* VBC clamped at 0.3 V: unclamped, ss_cold found a false op at VBC = -0.9 V
+.include benches/int1_wires.inc
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm}
 VRP vrefp 0 {vcm+vref/2}
@@ -82,8 +65,7 @@ LDP1 outp1 sump1 1G
 LDN1 outn1 sumn1 1G
 BCM1 ncm1 0 V = max(V(vbc1), 0.3) + (V(outp1) + V(outn1))/2 - {vcm}
 LCM1 ncm1 cmc1 1G
-* a starting guess for the operating point: outputs and summing nodes
-* at VCM, VBC and CMC near their tt value (without it ss_hot found none)
+* starting guess: outputs, summing nodes at VCM (ss_hot found no op without)
 .nodeset v(outp1)={vcm} v(outn1)={vcm} v(sump1)={vcm} v(sumn1)={vcm} v(inpo1)={vcm} v(inno1)={vcm} v(outp2)={vcm} v(outn2)={vcm} v(sump2)={vcm} v(sumn2)={vcm} v(inpo2)={vcm} v(inno2)={vcm} v(vbc1)=0.7 v(cmc1)=0.7 v(vbc2)=0.7 v(cmc2)=0.7
 .control
 set num_threads=1

@@ -1,299 +1,206 @@
-CAYDS OTA2: operating point, open-loop gain, loop margin in both phases, settling
-* Five copies of cayds_bias + cayds_ota2, each on its own bias block, OTA2 on
-* IB2 (5 uA); IB1 is loaded by a PMOS diode like OTA1's.
-*  A  open loop: DC through a 1 GH inductor from each output to the
-*     opposite-sign input, AC in through 10 nF; the gain is read as
-*     (OUTP - OUTN)/(INP - INN) at the pins; load 0.25 pF a side (phase 2).
-*     Operating point, current, offset, gain, GBW.
-*  B  phase 2 loop, int2 integrating (the CAYDS architecture, Blocks ports
-*     budgets): Cint2 = 0.4 pF from each output to the summing node, C2a =
-*     0.2 pF and C2b = 0.1 pF from it to VCM; on each output the comparator
-*     (20 fF) and 30 fF of wiring, 25 fF CMFB sense. beta = Cint2/(Cint2 + C2a +
-*     C2b + Cgg) ~ 0.56. Loop gain by double injection (voltage and current,
-*     Tian) between the summing node and the OTA input, differential.
-*  C  phase 1 loop, OTA2 holding x2: Cint2 alone with 20 fF of wiring at the
-*     summing node, the same output load, beta ~ 0.93.
-*  D  step: copy B's network; C2a's bottom plates step 0.31 V each way (x1 =
-*     0.62 V differential, its largest) and C2b's 0.45 V (the DAC's VREF), with
-*     a 4 ns edge: an x2 step of (0.2 x 0.62 + 0.1 x 0.9) / 0.4 = 0.535 V
-*     differential, the largest int2 takes. settle_ns: the last exit from
-*     +-1 % of the step; slew_vus the mean slope from 20 % to 80 %.
-*  E  swing: copy A with 0.4 V DC sources in its feedback, so that the outputs
-*     sit at 1.3 V and 0.5 V (0.9 +- 0.4 V a side): gain and saturation there.
-* Every copy closes its output common mode at DC as the SC CMFB does in its
-* steady state, CMC = VBC + (Vout_cm - vcm), through 1 GH, with 25 fF sense
-* capacitors from each output to CMC for the AC path.
-* Capacitors of the networks are MIM (cap corners); the 1 GH inductors, the
-* 10 nF input capacitors and the CM law are bench-only ideal elements.
-
-* MIM sides (um) for 0.4 pF, 0.2 pF, 0.1 pF, 0.25 pF, 50 fF, 25 fF, 20 fF
-.param cm04p=14.14 cm02p=10 cm01p=7.07 cm025p=11.18 cm50f=5 cm25f=3.54 cm20f=3.16
-
-VCMR cmr 0 {vcm}
-VDDA vdda 0 {vdd}
-VDDBA vddba 0 {vdd}
-VDDX vddx 0 {vdd}
-
-* ---------------------------------------------------------------- copy A ---
-IRA vddx iba {ibias}
-XBA iba ib1a ib2a vddba 0 cayds_bias
-XQA ib1a ib1a vddx vddx sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XA inpa inna outpa outna cmca vbca ib2a vdda 0 cayds_ota2
-LA1 outpa inna 1G
-LA2 outna inpa 1G
-VD sd 0 dc 0 ac 1
-ESP sp 0 sd 0 0.5
-ESN sn 0 sd 0 -0.5
-CA1 sp inpa 10n
-CA2 sn inna 10n
-XCLA1 outpa 0 sky130_fd_pr__cap_mim_m3_1 w={cm025p} l={cm025p}
-XCLA2 outna 0 sky130_fd_pr__cap_mim_m3_1 w={cm025p} l={cm025p}
-XCMA1 cmca outpa sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
-XCMA2 cmca outna sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
-BCA cmsa 0 V = v(vbca) + 0.5*(v(outpa) + v(outna)) - {vcm}
-LCA cmsa cmca 1G
-
-* ---------------------------------------------------------------- copy B ---
-IRB vddx ibb {ibias}
-XBB ibb ib1b ib2b vddx 0 cayds_bias
-XQB ib1b ib1b vddx vddx sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XB inpb innb outpb outnb cmcb vbcb ib2b vddx 0 cayds_ota2
-* OUTP -> Cint2 -> summing node snbn -> probe -> INN, and the mirror image
-XCIB1 snbn outpb sky130_fd_pr__cap_mim_m3_1 w={cm04p} l={cm04p}
-XCIB2 snbp outnb sky130_fd_pr__cap_mim_m3_1 w={cm04p} l={cm04p}
-XCAB1 snbn cmr sky130_fd_pr__cap_mim_m3_1 w={cm02p} l={cm02p}
-XCAB2 snbp cmr sky130_fd_pr__cap_mim_m3_1 w={cm02p} l={cm02p}
-XCBB1 snbn cmr sky130_fd_pr__cap_mim_m3_1 w={cm01p} l={cm01p}
-XCBB2 snbp cmr sky130_fd_pr__cap_mim_m3_1 w={cm01p} l={cm01p}
-LB1 outpb snbn 1G
-LB2 outnb snbp 1G
-VZB1 innb snbn dc 0 ac 1
-VZB2 inpb snbp dc 0 ac 1 180
-IZB1 0 snbn dc 0 ac 0
-IZB2 0 snbp dc 0 ac 0 180
-XCLB1 outpb 0 sky130_fd_pr__cap_mim_m3_1 w={cm50f} l={cm50f}
-XCLB2 outnb 0 sky130_fd_pr__cap_mim_m3_1 w={cm50f} l={cm50f}
-XCMB1 cmcb outpb sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
-XCMB2 cmcb outnb sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
-BCB cmsb 0 V = v(vbcb) + 0.5*(v(outpb) + v(outnb)) - {vcm}
-LCB cmsb cmcb 1G
-
-* ---------------------------------------------------------------- copy C ---
-IRC vddx ibc {ibias}
-XBC ibc ib1c ib2c vddx 0 cayds_bias
-XQC ib1c ib1c vddx vddx sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XC inpc innc outpc outnc cmcc vbcc ib2c vddx 0 cayds_ota2
-XCIC1 sncn outpc sky130_fd_pr__cap_mim_m3_1 w={cm04p} l={cm04p}
-XCIC2 sncp outnc sky130_fd_pr__cap_mim_m3_1 w={cm04p} l={cm04p}
-XCPC1 sncn 0 sky130_fd_pr__cap_mim_m3_1 w={cm20f} l={cm20f}
-XCPC2 sncp 0 sky130_fd_pr__cap_mim_m3_1 w={cm20f} l={cm20f}
-LC1 outpc sncn 1G
-LC2 outnc sncp 1G
-VZC1 innc sncn dc 0 ac 1
-VZC2 inpc sncp dc 0 ac 1 180
-IZC1 0 sncn dc 0 ac 0
-IZC2 0 sncp dc 0 ac 0 180
-XCLC1 outpc 0 sky130_fd_pr__cap_mim_m3_1 w={cm50f} l={cm50f}
-XCLC2 outnc 0 sky130_fd_pr__cap_mim_m3_1 w={cm50f} l={cm50f}
-XCMC1 cmcc outpc sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
-XCMC2 cmcc outnc sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
-BCC cmsc 0 V = v(vbcc) + 0.5*(v(outpc) + v(outnc)) - {vcm}
-LCC cmsc cmcc 1G
-
-* ---------------------------------------------------------------- copy D ---
-IRD vddx ibd {ibias}
-XBD ibd ib1d ib2d vddx 0 cayds_bias
-XQD ib1d ib1d vddx vddx sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XD inpd innd outpd outnd cmcd vbcd ib2d vddx 0 cayds_ota2
-XCID1 innd outpd sky130_fd_pr__cap_mim_m3_1 w={cm04p} l={cm04p}
-XCID2 inpd outnd sky130_fd_pr__cap_mim_m3_1 w={cm04p} l={cm04p}
-XCAD1 innd bpan sky130_fd_pr__cap_mim_m3_1 w={cm02p} l={cm02p}
-XCAD2 inpd bpap sky130_fd_pr__cap_mim_m3_1 w={cm02p} l={cm02p}
-XCBD1 innd bpbn sky130_fd_pr__cap_mim_m3_1 w={cm01p} l={cm01p}
-XCBD2 inpd bpbp sky130_fd_pr__cap_mim_m3_1 w={cm01p} l={cm01p}
-LD1 outpd innd 1G
-LD2 outnd inpd 1G
-VBAN bpan 0 dc {vcm} pulse({vcm} {vcm+0.31} 20n 4n 4n 1 2)
-VBAP bpap 0 dc {vcm} pulse({vcm} {vcm-0.31} 20n 4n 4n 1 2)
-VBBN bpbn 0 dc {vcm} pulse({vcm} {vcm+0.45} 20n 4n 4n 1 2)
-VBBP bpbp 0 dc {vcm} pulse({vcm} {vcm-0.45} 20n 4n 4n 1 2)
-XCLD1 outpd 0 sky130_fd_pr__cap_mim_m3_1 w={cm50f} l={cm50f}
-XCLD2 outnd 0 sky130_fd_pr__cap_mim_m3_1 w={cm50f} l={cm50f}
-XCMD1 cmcd outpd sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
-XCMD2 cmcd outnd sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
-BCD cmsd 0 V = v(vbcd) + 0.5*(v(outpd) + v(outnd)) - {vcm}
-LCD cmsd cmcd 1G
-
-* ---------------------------------------------------------------- copy E ---
-IRE vddx ibe {ibias}
-XBE ibe ib1e ib2e vddx 0 cayds_bias
-XQE ib1e ib1e vddx vddx sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XE inpe inne outpe outne cmce vbce ib2e vddx 0 cayds_ota2
+CAYDS ota2_ac: OTA2 loop gain in its real network, both phases held static
+* int1 (OTA1 + sc1) drives x1 into sc2; int2 = OTA2 + sc2 + its wire estimates
+* comparator on x2; Tian's double injection at OTA2's input pins
+* copy E: gain at full swing
+* DC: 1 GH from outputs to summing nodes; CMFB steady-state law on CMC
+* (VBC clamped at 0.3 V: no false op with VBC < 0, as in ota1_ac)
+.include benches/int1_wires.inc
+VDD vdd 0 {vdd}
+VCM vcm 0 {vcm}
+VRP vrefp 0 {vcm+vref/2}
+VRN vrefn 0 {vcm-vref/2}
+VRST rsti 0 0
+VRSTB rstib 0 {vdd}
+* ---- copy 2: phase 2 held, D = 1
+Vp12 p12 0 0
+Vp1b2 p1b2 0 {vdd}
+Vp1d2 p1d2 0 0
+Vp1db2 p1db2 0 {vdd}
+Vp22 p22 0 {vdd}
+Vp2b2 p2b2 0 0
+Vp2d2 p2d2 0 {vdd}
+Vp2db2 p2db2 0 0
+IB2 vdd ibias2 {ibias}
+XB2 ibias2 ib12 ib22 vdd 0 cayds_bias
+* int1
+XA2 ainp2 ainn2 x1p2 x1n2 acmc2 avbc2 ib12 vdd 0 cayds_ota1
+XAS2 vcm vcm bpp2 bpn2 asump2 asumn2 x1p2 x1n2 acmc2 avbc2 vcm
++ p12 p1b2 p1d2 p1db2 p22 p2b2 p2d2 p2db2 rsti rstib vdd 0 cayds_sc1
+XAW2 asump2 asumn2 x1p2 x1n2 acmc2 avbc2 0 cayds_int1_wires
+VAP2 ainn2 asump2 0
+VAN2 ainp2 asumn2 0
+LAP2 x1p2 asump2 1G
+LAN2 x1n2 asumn2 1G
+BACM2 nacm2 0 V = max(V(avbc2), 0.3) + (V(x1p2) + V(x1n2))/2 - {vcm}
+LACM2 nacm2 acmc2 1G
+XD2 vdd p2d2 p2db2 rsti vrefp vrefn bpp2 bpn2 bp2p2 bp2n2 vdd 0 cayds_dac
+* int2, OTA2 on its own supply
+VDDO2 vddo2 0 {vdd}
+XO2 inpo2 inno2 outp2 outn2 cmc2 vbc2 ib22 vddo2 0 cayds_ota2
+XS2 x1p2 x1n2 bp2p2 bp2n2 sump2 sumn2 outp2 outn2 cmc2 vbc2 vcm
++ p12 p1b2 p1d2 p1db2 p22 p2b2 p2d2 p2db2 rsti rstib vdd 0 cayds_sc2
+* int2's joining wires, as in cayds_int2
+CWSP2 sump2 0 5f
+CWSN2 sumn2 0 5f
+CWOP2 outp2 0 15f
+CWON2 outn2 0 15f
+CWCM2 cmc2 0 3f
+* comparator held in reset: precharged, D = 0
+XC2 outp2 outn2 p12 vdd cd2 cdb2 vdd 0 cayds_comp
+* injection at OTA2's pins: x = pin side, y = network side
+VIP2 inno2 sump2 dc 0 ac 0.5
+VIN2 inpo2 sumn2 dc 0 ac -0.5
+IIP2 0 inno2 dc 0 ac 0
+IIN2 0 inpo2 dc 0 ac 0
+* DC paths only
+LDP2 outp2 sump2 1G
+LDN2 outn2 sumn2 1G
+BCM2 ncm2 0 V = max(V(vbc2), 0.3) + (V(outp2) + V(outn2))/2 - {vcm}
+LCM2 ncm2 cmc2 1G
+* ---- copy 1: phase 1 held
+Vp11 p11 0 {vdd}
+Vp1b1 p1b1 0 0
+Vp1d1 p1d1 0 {vdd}
+Vp1db1 p1db1 0 0
+Vp21 p21 0 0
+Vp2b1 p2b1 0 {vdd}
+Vp2d1 p2d1 0 0
+Vp2db1 p2db1 0 {vdd}
+IB1 vdd ibias1 {ibias}
+XB1 ibias1 ib11 ib21 vdd 0 cayds_bias
+* int1
+XA1 ainp1 ainn1 x1p1 x1n1 acmc1 avbc1 ib11 vdd 0 cayds_ota1
+XAS1 vcm vcm bpp1 bpn1 asump1 asumn1 x1p1 x1n1 acmc1 avbc1 vcm
++ p11 p1b1 p1d1 p1db1 p21 p2b1 p2d1 p2db1 rsti rstib vdd 0 cayds_sc1
+XAW1 asump1 asumn1 x1p1 x1n1 acmc1 avbc1 0 cayds_int1_wires
+VAP1 ainn1 asump1 0
+VAN1 ainp1 asumn1 0
+LAP1 x1p1 asump1 1G
+LAN1 x1n1 asumn1 1G
+BACM1 nacm1 0 V = max(V(avbc1), 0.3) + (V(x1p1) + V(x1n1))/2 - {vcm}
+LACM1 nacm1 acmc1 1G
+XD1 vdd p2d1 p2db1 rsti vrefp vrefn bpp1 bpn1 bp2p1 bp2n1 vdd 0 cayds_dac
+* int2
+XO1 inpo1 inno1 outp1 outn1 cmc1 vbc1 ib21 vdd 0 cayds_ota2
+XS1 x1p1 x1n1 bp2p1 bp2n1 sump1 sumn1 outp1 outn1 cmc1 vbc1 vcm
++ p11 p1b1 p1d1 p1db1 p21 p2b1 p2d1 p2db1 rsti rstib vdd 0 cayds_sc2
+CWSP1 sump1 0 5f
+CWSN1 sumn1 0 5f
+CWOP1 outp1 0 15f
+CWON1 outn1 0 15f
+CWCM1 cmc1 0 3f
+* comparator held in reset (a latched one is a false op at x2 = 0)
+XC1 outp1 outn1 p21 vdd cd1 cdb1 vdd 0 cayds_comp
+VIP1 inno1 sump1 dc 0 ac 0.5
+VIN1 inpo1 sumn1 dc 0 ac -0.5
+IIP1 0 inno1 dc 0 ac 0
+IIN1 0 inpo1 dc 0 ac 0
+LDP1 outp1 sump1 1G
+LDN1 outn1 sumn1 1G
+BCM1 ncm1 0 V = max(V(vbc1), 0.3) + (V(outp1) + V(outn1))/2 - {vcm}
+LCM1 ncm1 cmc1 1G
+.param cm025p=11.18 cm25f=3.54
+* ---- copy E: outputs held at 0.9 +- 0.4 V, open-loop gain there
+IRE vdd ibe {ibias}
+XBE ibe ib1e ib2e vdd 0 cayds_bias
+XQE ib1e ib1e vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XE inpe inne outpe outne cmce vbce ib2e vdd 0 cayds_ota2
 VOE1 outpe fbe1 dc 0.4
 VOE2 fbe2 outne dc 0.4
 LE1 fbe1 inne 1G
 LE2 fbe2 inpe 1G
+VSE se 0 dc 0 ac 1
+ESP sp 0 se 0 0.5
+ESN sn 0 se 0 -0.5
 CE1 sp inpe 10n
 CE2 sn inne 10n
 XCLE1 outpe 0 sky130_fd_pr__cap_mim_m3_1 w={cm025p} l={cm025p}
 XCLE2 outne 0 sky130_fd_pr__cap_mim_m3_1 w={cm025p} l={cm025p}
 XCME1 cmce outpe sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
 XCME2 cmce outne sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
-BCE cmse 0 V = v(vbce) + 0.5*(v(outpe) + v(outne)) - {vcm}
+BCE cmse 0 V = max(V(vbce), 0.3) + 0.5*(V(outpe) + V(outne)) - {vcm}
 LCE cmse cmce 1G
-
+* starting guess: x1, x2 and summing nodes at VCM
+.nodeset v(x1p2)={vcm} v(x1n2)={vcm} v(asump2)={vcm} v(asumn2)={vcm} v(ainp2)={vcm} v(ainn2)={vcm}
++ v(outp2)={vcm} v(outn2)={vcm} v(sump2)={vcm} v(sumn2)={vcm} v(inpo2)={vcm} v(inno2)={vcm}
++ v(avbc2)=0.7 v(acmc2)=0.7 v(vbc2)=0.7 v(cmc2)=0.7
++ v(x1p1)={vcm} v(x1n1)={vcm} v(asump1)={vcm} v(asumn1)={vcm} v(ainp1)={vcm} v(ainn1)={vcm}
++ v(outp1)={vcm} v(outn1)={vcm} v(sump1)={vcm} v(sumn1)={vcm} v(inpo1)={vcm} v(inno1)={vcm}
++ v(avbc1)=0.7 v(acmc1)=0.7 v(vbc1)=0.7 v(cmc1)=0.7
++ v(vbce)=0.7 v(cmce)=0.7
 .control
 set num_threads=1
 op
-let vcm_v = v(cmr)
-* ---- operating point of copy A
-let out_cm = 0.5*(v(outpa) + v(outna))
-let out_cm_err_mv = (out_cm - vcm_v)*1000
-let offset_mv = -(v(inpa) - v(inna))*1000
-let cmc_vbc_mv = (v(cmca) - v(vbca))*1000
-* OTA2 from its own supply, plus a third (5 of 15 uA) of its bias block's own current
-let idd_ua = -i(VDDA)*1e6 + (5/15)*(-i(VDDBA)*1e6)
-let pair_gm_id = @m.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-let cgg_pair_ff = @m.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg]*1e15
-let beta_p2 = 0.4/(0.4 + 0.3 + cgg_pair_ff/1000)
-let beta_p1 = 0.4/(0.4 + 0.02 + cgg_pair_ff/1000)
-let gm6_us = @m.xa.xm6p_1.msky130_fd_pr__pfet_01v8_lvt[gm]*5e6
-let rz_kohm = 1e-3/@m.xa.xmrp.msky130_fd_pr__pfet_01v8_lvt[gds]
-let rz_gm6 = rz_kohm*gm6_us*1e-3
-let cc_pf = @c.xa.xccp.c1[capacitance]*1e12
-let itail_ua = (@m.xa.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xa.xm2.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
-let slew_tail_vus = itail_ua/cc_pf
-echo "out_cm = $&out_cm"
-echo "out_cm_err_mv = $&out_cm_err_mv"
-echo "cmc_vbc_mv = $&cmc_vbc_mv"
-echo "idd_ua = $&idd_ua"
-echo "offset_mv = $&offset_mv"
-echo "pair_gm_id = $&pair_gm_id"
-echo "cgg_pair_ff = $&cgg_pair_ff"
-echo "beta_p2 = $&beta_p2"
-echo "beta_p1 = $&beta_p1"
-echo "itail_ua = $&itail_ua"
-echo "cc_pf = $&cc_pf"
-echo "slew_tail_vus = $&slew_tail_vus"
-echo "gm6_us = $&gm6_us"
-echo "rz_kohm = $&rz_kohm"
-echo "rz_gm6 = $&rz_gm6"
-* ---- saturation margin |Vds| - |Vdsat| of one unit of every group (the
-*      units of a group share their nodes); copy A at VCM, copy E at the swing
-*      extremes. The nulling resistors MRP, MRN are triode by design.
-let min_sat_margin_mv = 1e9
-let min_sat_margin_swing_mv = 1e9
-set worst = none
-set worste = none
-foreach d xpb1.msky130_fd_pr__pfet_01v8_lvt xpm1.msky130_fd_pr__pfet_01v8_lvt xnb1.msky130_fd_pr__nfet_01v8 xm5_1.msky130_fd_pr__nfet_01v8 xmct1.msky130_fd_pr__nfet_01v8 xm1.msky130_fd_pr__nfet_01v8_lvt xm2.msky130_fd_pr__nfet_01v8_lvt xm3_1.msky130_fd_pr__pfet_01v8_lvt xm4_1.msky130_fd_pr__pfet_01v8_lvt xmcy1.msky130_fd_pr__pfet_01v8_lvt xmcx1.msky130_fd_pr__pfet_01v8_lvt xmc1.msky130_fd_pr__nfet_01v8_lvt xmc2.msky130_fd_pr__nfet_01v8_lvt xmc3.msky130_fd_pr__nfet_01v8_lvt xmc4.msky130_fd_pr__nfet_01v8_lvt xmq2.msky130_fd_pr__pfet_01v8_lvt xmq.msky130_fd_pr__pfet_01v8_lvt xm6p_1.msky130_fd_pr__pfet_01v8_lvt xm6n_1.msky130_fd_pr__pfet_01v8_lvt xm7p_1.msky130_fd_pr__nfet_01v8 xm7n_1.msky130_fd_pr__nfet_01v8
-  let mrg = (abs(@m.xa.{$d}[vds]) - abs(@m.xa.{$d}[vdsat]))*1000
-  if mrg < min_sat_margin_mv
-    let min_sat_margin_mv = mrg
-    set worst = $d
-  end
-  let mrge = (abs(@m.xe.{$d}[vds]) - abs(@m.xe.{$d}[vdsat]))*1000
-  if mrge < min_sat_margin_swing_mv
-    let min_sat_margin_swing_mv = mrge
-    set worste = $d
-  end
-end
-echo "worst saturation margin at VCM: $worst"
-echo "min_sat_margin_mv = $&min_sat_margin_mv"
-echo "worst saturation margin at 0.9 +- 0.4 V: $worste"
-echo "min_sat_margin_swing_mv = $&min_sat_margin_swing_mv"
+let ocm = (v(outp2) + v(outn2))/2
+let ocm1 = (v(outp1) + v(outn1))/2
+let idd_ua = -i(vddo2)*1e6
+echo "out_cm = $&ocm"
+echo "out_cm_p1 = $&ocm1"
 let out_swing_p = v(outpe)
 let out_swing_n = v(outne)
 echo "out_swing_p = $&out_swing_p"
 echo "out_swing_n = $&out_swing_n"
-* the output devices at the swing's ends: M6P at OUTP = 1.3 V, M7N at OUTN = 0.5 V
-let m6e = (abs(@m.xe.xm6p_1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xe.xm6p_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
-let m7e = (abs(@m.xe.xm7n_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xe.xm7n_1.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-let out_dev_margin_swing_mv = m6e
-if m7e < m6e
-  let out_dev_margin_swing_mv = m7e
-end
-echo "out_dev_margin_swing_mv = $&out_dev_margin_swing_mv"
-
-* ---- AC run 1: copies A and E open loop; copies B, C voltage injection
-ac dec 20 1 1G
-let av = (v(outpa) - v(outna))/(v(inpa) - v(inna))
-let av_db = db(av)
-let gain_db = av_db[0]
+echo "idd_ua = $&idd_ua"
+ac dec 40 1 1e9
 let ave = (v(outpe) - v(outne))/(v(inpe) - v(inne))
 let gain_swing_db = db(ave[0])
-echo "gain_db = $&gain_db"
 echo "gain_swing_db = $&gain_swing_db"
-let gbw_hz = -1
-meas ac gbw_hz when av_db=0 fall=1 > /dev/null
-let gbw_mhz = gbw_hz/1e6
+alter vse ac = 0
+alter vip2 ac = 0
+alter vin2 ac = 0
+alter iip2 ac = 0.5
+alter iin2 ac = -0.5
+alter vip1 ac = 0
+alter vin1 ac = 0
+alter iip1 ac = 0.5
+alter iin1 ac = -0.5
+ac dec 40 1 1e9
+* Tian: T = -1/(1 - 1/(2 (I1 V2 - V1 I2) + V1 + I2)), differential
+let v1a = ac1.v(inno2) - ac1.v(inpo2)
+let i1a = ac1.i(vip2) - ac1.i(vin2)
+let v2a = v(inno2) - v(inpo2)
+let i2a = i(vip2) - i(vin2)
+let t2 = -1/(1 - 1/(2*(i1a*v2a - v1a*i2a) + v1a + i2a))
+let v1b = ac1.v(inno1) - ac1.v(inpo1)
+let i1b = ac1.i(vip1) - ac1.i(vin1)
+let v2b = v(inno1) - v(inpo1)
+let i2b = i(vip1) - i(vin1)
+let t1 = -1/(1 - 1/(2*(i1b*v2b - v1b*i2b) + v1b + i2b))
+* OTA2's own gain with its phase-2 load
+let a2 = (ac1.v(outp2) - ac1.v(outn2))/(ac1.v(inpo2) - ac1.v(inno2))
+let t2db = db(t2)
+let t1db = db(t1)
+let t2ph = 180/pi*cph(t2)
+let t1ph = 180/pi*cph(t1)
+let a2db = db(a2)
+let a2mag = abs(a2)
+let t2mag = abs(t2)
+let t1mag = abs(t1)
+meas ac a0db find a2db at=1
+meas ac gbw when a2db=0 fall=1
+meas ac ugf2 when t2db=0 fall=1
+meas ac ugf1 when t1db=0 fall=1
+meas ac ph2 find t2ph at=ugf2
+meas ac ph1 find t1ph at=ugf1
+meas ac am find a2mag at=1e5
+meas ac tm find t2mag at=1e5
+let gbw_mhz = gbw/1e6
+let ugf_p2_mhz = ugf2/1e6
+let ugf_p1_mhz = ugf1/1e6
+let pm_p2_deg = 180 + ph2
+let pm_p1_deg = 180 + ph1
+let beta = tm/am
+let pm_deg = pm_p2_deg
+if pm_p1_deg lt pm_p2_deg
+  let pm_deg = pm_p1_deg
+end
+echo "gain_db = $&a0db"
 echo "gbw_mhz = $&gbw_mhz"
-let tvb = -(v(snbn) - v(snbp))/(v(innb) - v(inpb))
-let tvc = -(v(sncn) - v(sncp))/(v(innc) - v(inpc))
-* ---- AC run 2: current injection
-alter @vzb1[acmag] = 0
-alter @vzb2[acmag] = 0
-alter @vzc1[acmag] = 0
-alter @vzc2[acmag] = 0
-alter @izb1[acmag] = 1
-alter @izb2[acmag] = 1
-alter @izc1[acmag] = 1
-alter @izc2[acmag] = 1
-ac dec 20 1 1G
-* differential current from the junction into the OTA input side; 2 A injected
-let ifb = -(i(vzb1) - i(vzb2))
-let ifc = -(i(vzc1) - i(vzc2))
-let tib = (2 - ifb)/ifb
-let tic = (2 - ifc)/ifc
-let tvb2 = ac1.tvb
-let tvc2 = ac1.tvc
-* loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), positive for negative feedback
-let tb = (tvb2*tib - 1)/(tvb2 + tib + 2)
-let tc = (tvc2*tic - 1)/(tvc2 + tic + 2)
-let tb_db = db(tb)
-let tc_db = db(tc)
-let tb_ph = 180/pi*cph(tb)
-let tc_ph = 180/pi*cph(tc)
-let fcb = -1
-let fcc = -1
-meas ac fcb when tb_db=0 fall=1 > /dev/null
-meas ac fcc when tc_db=0 fall=1 > /dev/null
-let phb = -999
-let phc = -999
-meas ac phb find tb_ph at=fcb > /dev/null
-meas ac phc find tc_ph at=fcc > /dev/null
-let pm_deg = 180 + phb
-let pm_p1_deg = 180 + phc
-let loop_ugf_mhz = fcb/1e6
-let loop_ugf_p1_mhz = fcc/1e6
-echo "loop_ugf_mhz = $&loop_ugf_mhz"
-echo "pm_deg = $&pm_deg"
-echo "loop_ugf_p1_mhz = $&loop_ugf_p1_mhz"
+echo "beta = $&beta"
+echo "ugf_p2_mhz = $&ugf_p2_mhz"
+echo "ugf_p1_mhz = $&ugf_p1_mhz"
+echo "pm_p2_deg = $&pm_p2_deg"
 echo "pm_p1_deg = $&pm_p1_deg"
-
-* ---- step: copy D, 0.535 V differential x2 step at 20 ns
-* Gear integration: robust against the bench's 1 GH inductors
-option method=gear
-tran 0.2n 1u 0 0.5n
-let vod = v(outpd) - v(outnd)
-let v0 = 0
-let vf = 0
-meas tran v0 find vod at=19n > /dev/null
-meas tran vf find vod at=990n > /dev/null
-let l20 = v0 + 0.2*(vf - v0)
-let l80 = v0 + 0.8*(vf - v0)
-let t20 = -1
-let t80 = -1
-meas tran t20 when vod=l20 cross=1 > /dev/null
-meas tran t80 when vod=l80 cross=1 > /dev/null
-let slew_vus = abs(0.6*(vf - v0)/(t80 - t20))/1e6
-let step_v = vf - v0
-let err = abs(vod - vf)
-let ts = -1
-let tol = 0.01*abs(vf - v0)
-meas tran ts when err=tol cross=last > /dev/null
-let settle_ns = (ts - 20n)*1e9
-echo "step_v = $&step_v"
-echo "slew_vus = $&slew_vus"
-echo "settle_ns = $&settle_ns"
+echo "pm_deg = $&pm_deg"
 .endc
 .end

@@ -183,10 +183,35 @@ def read_wrdata(path, names: list[str], corner: str, source_meta=None) -> Record
     transient run a file).  ``set wr_singlescale`` is not read: it drops the
     repeated scale that proves the pairs belong together.
     """
+    names = _wrdata_names(path, names)
+    lines = [(n, s.split()) for n, s in enumerate(_read_lines(path), start=1) if s.strip()]
+    return _wrdata_record(path, lines, names, corner, source_meta)
+
+
+def read_wrdata_runs(path, names: list[str], corner: str) -> list[Record]:
+    """Read a file that ``set appendwrite`` filled with several runs, one Record each.
+
+    Each run starts with its own header line (``set wr_vecnames``); a run
+    without one, or a file with none, is an error.
+    """
+    names = _wrdata_names(path, names)
+    lines = [(n, s.split()) for n, s in enumerate(_read_lines(path), start=1) if s.strip()]
+    heads = [i for i, (_, f) in enumerate(lines) if not any(_is_float(x) for x in f)]
+    if not heads or heads[0] != 0:
+        raise InputError(f"{path}: each run must open with a header line (set wr_vecnames)")
+    bounds = heads + [len(lines)]
+    return [_wrdata_record(path, lines[a:b], names, corner, {"run": str(k)})
+            for k, (a, b) in enumerate(zip(bounds[:-1], bounds[1:]))]
+
+
+def _wrdata_names(path, names) -> list[str]:
     names = list(names)
     if not names or len(set(names)) != len(names) or "t" in names:
         raise InputError(f"{path}: names {names} must be distinct, non-empty and not 't'")
-    lines = [(n, s.split()) for n, s in enumerate(_read_lines(path), start=1) if s.strip()]
+    return names
+
+
+def _wrdata_record(path, lines, names, corner, source_meta) -> Record:
     want = 2 * len(names)
     meta = dict(source_meta or {})
     first_n, first = lines[0]

@@ -1,5 +1,4 @@
-* cayds_int2: the second integrator (parent; .include'd by the decks).
-*   x2 = OUTP - OUTN,  x2[n+1] = x2[n] + (C2a/Cint2) x1 - (C2b/Cint2) VDAC_diff
+* cayds_int2: OTA2 + SC2; x2 = OUTP - OUTN; SUMP to the OTA's INN
 .subckt cayds_int2 X1P X1N BPP BPN OUTP OUTN VCM IB
 + P1 P1B P1D P1DB P2 P2B P2D P2DB RSTI RSTIB VDD VSS
 XOTA SUMN SUMP OUTP OUTN CMC VBC IB VDD VSS cayds_ota2

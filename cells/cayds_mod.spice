@@ -1,4 +1,5 @@
-* cayds_mod: the CAYDS modulator, top level (parent; .include'd by decks).
+* cayds_mod: the top; D = 1 is v = +1; loop a1 = 1/4, a2 = 1/2, b2 = 1/2
+.include'd by decks).
 *   VINP/VINN  differential input, full scale +-(VREFP - VREFN) = +-0.9 V
 *   VREFP/VREFN/VCM  references from the bench (1.35 / 0.45 / 0.9 V)
 *   IBIAS      1 uA into the bias mirror's NMOS diode
@@ -18,8 +19,7 @@ XI2 X1P X1N BP2P BP2N X2P X2N VCM IB2
 * the comparator evaluates x2 at the rise of P1, while int2 holds it
 XCMP X2P X2N P1 RSTI D DB VDD VSS cayds_comp
 XDAC D P2D P2DB RSTI VREFP VREFN BP1P BP1N BP2P BP2N VDD VSS cayds_dac
-* top-level wires, estimated: each phase line runs ~300 um over both
-* integrators (~50 fF); x1 runs ~150 um to int2
+* wire estimates: phases ~300 um (50 fF), x1 ~150 um
 CWP1 P1 VSS 50f
 CWP1B P1B VSS 50f
 CWP1D P1D VSS 50f

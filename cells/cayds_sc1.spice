@@ -1,57 +1,25 @@
-* cayds_sc1: the first integrator's switched-capacitor network and its
-* switched-capacitor common-mode feedback (the CAYDS architecture, Blocks).
-*
-* Phase 1: Cs1 samples VIN against VCM (bottom plate on VIN through a late
-*   P1D switch, top plate on VCM through an early P1 switch, which opens
-*   first: bottom-plate sampling). The CMFB refresh caps sit across the
-*   outputs and CMC.
-* Phase 2: top plate on the summing node (early P2); the DAC drives the
-*   bottom plate (BPP/BPN, outside this cell) to VREFP or VREFN in P2D.
-*   The refresh caps are charged to VCM - VBC.
-*   x1 = OUTP - OUTN steps by (Cs1/Cint1) (VIN_diff - VDAC_diff): the summing
-*   node SUMP takes its feedback from OUTP, so the parent joins SUMP to the
-*   OTA's INN and SUMN to its INP.
-* RSTI: Cint1 shorted (T-switch), outputs (and so the summing nodes) on VCM,
-*   CMC on VBC:
-*   the CMFB sense caps start at VCM - VBC (design review R7).
-*
-* Capacitors: one unit, cap_mim_m3_1 5 x 5 um (53 fF by the kit's model,
-* area plus fringe), each its own instance so that each draws its own
-* mismatch; metal3, the bottom plate (second terminal), on the driven side.
-*   Cs1   = 10 units a side (0.53 pF): kT/C 4kT/(Cs1 OSR) gives 91 dB in band
-*   Cint1 = 40 units a side (2.12 pF): a1 = Cs1/Cint1 = 1/4 exactly
-*   Cc    = 2 units a side: CMFB sense caps, outputs to CMC, always there
-*   Cr    = 1 unit a side: CMFB refresh caps, half of Cc so that a
-*           common-mode error decays by 1/3 a cycle without loading phase 2
-* Switches: cayds_tg (LVT transmission gates, design review R5); the VIN
-* switch at wn = 8 (1.6 kOhm worst, ss_cold, switch_ron), the rest at the
-* default wn = 4 (3.4 kOhm worst). Those that stay off beside a holding
-* node (top plate to VCM, summing-node side of the reset) take lp = 1
-* against subthreshold leakage; those onto CMC keep the default length,
-* where their PMOS and NMOS inject closer to equal charge (CMC carries only
-* the common mode). The top-plate switch to the summing node takes lp = 1 at
-* three times the width (wn = 12): 4.8 kOhm at ss_cold, so that in series
-* with the DAC's it stays within the review's R3 bound of 8 kOhm.
-* Wire-load estimates are ideal capacitors named CW*, marked as estimates;
-* they go when the cell is drawn and extracted.
+* cayds_sc1: int1's SC network and SC CMFB; OUTP - OUTN steps by
+* (Cs1/Cint1) (VIN - VDAC); SUMP takes its feedback from OUTP (to OTA INN)
+* unit cap: cap_mim_m3_1 5 x 5 um, 53 fF, one instance each (own mismatch);
+* bottom plate (metal3, second terminal) on the driven side
 .subckt cayds_sc1 VINP VINN BPP BPN SUMP SUMN OUTP OUTN CMC VBC VCM
 + P1 P1B P1D P1DB P2 P2B P2D P2DB RSTI RSTIB VDD VSS
 
-* -- sampling: VIN onto the bottom plates (late phase), top plates to VCM (early)
+* -- P1: VIN onto the bottom plates (late P1D), top plates to VCM (early P1)
+* VIN switch wn = 8: 1.6 kOhm worst (ss_cold, switch_ron)
 XSINP VINP BPP P1D P1DB VDD VSS cayds_tg wn=8 wp=16
 XSINN VINN BPN P1D P1DB VDD VSS cayds_tg wn=8 wp=16
+* lp = 1 beside a holding node: less subthreshold leakage
 XSTCP TOPP VCM P1 P1B VDD VSS cayds_tg lp=1
 XSTCN TOPN VCM P1 P1B VDD VSS cayds_tg lp=1
-* -- integration: top plates to the summing nodes (early phase 2)
+* -- P2: top plates to the summing nodes (early P2); DAC drives BPP/BPN outside
+* lp = 1 at 3x width: 4.8 kOhm at ss_cold, with the DAC's within R3's 8 kOhm
 XSTSP TOPP SUMP P2 P2B VDD VSS cayds_tg wn=12 wp=24 lp=1
 XSTSN TOPN SUMN P2 P2B VDD VSS cayds_tg wn=12 wp=24 lp=1
 
 * -- reset: Cint1 shorted, outputs on VCM, CMC on VBC
-*    Cint1 is shorted through a T-switch: two gates in series whose midpoint
-*    sits on VCM while they are off, so the gate on the summing node has ~0 V
-*    across it. A single LVT gate across Cint1 has x1 (up to 0.4 V) across
-*    it, and a p lvt 8/0.35 leaks 1.2 nA with only 20 mV across it at ss_hot
-*    (design notes).
+*    T-switch: midpoint on VCM while off, ~0 V across the summing-node gate
+*    (one LVT gate would see x1, up to 0.4 V, and leak nA at ss_hot)
 XRIP SUMP RMP RSTI RSTIB VDD VSS cayds_tg lp=1
 XRIP2 RMP OUTP RSTI RSTIB VDD VSS cayds_tg
 XRMP RMP VCM RSTIB RSTI VDD VSS cayds_tg
@@ -60,26 +28,30 @@ XRIN2 RMN OUTN RSTI RSTIB VDD VSS cayds_tg
 XRMN RMN VCM RSTIB RSTI VDD VSS cayds_tg
 XROP OUTP VCM RSTI RSTIB VDD VSS cayds_tg
 XRON OUTN VCM RSTI RSTIB VDD VSS cayds_tg
-XRCM CMC VBC RSTI RSTIB VDD VSS cayds_tg
+* small: its charge at release shifts the CM by Q/Cc
+XRCM CMC VBC RSTI RSTIB VDD VSS cayds_tg wn=0.5 wp=1
 
 * -- SC CMFB: sense caps Cc (always), refresh caps Cr (phase 1 across the
 *    outputs and CMC, phase 2 on VCM and VBC). Steady state: CMC = VBC + Vout_cm - VCM.
+*    Cc = 2 units a side, Cr = 1 (half of Cc): CM error decays 1/3 a cycle
 XCCP1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCCP2 CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCCN1 CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCCN2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCRP CRTP CRBP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCRN CRTN CRBN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XFOP CRBP OUTP P1 P1B VDD VSS cayds_tg
-XFON CRBN OUTN P1 P1B VDD VSS cayds_tg
-XFCP CRTP CMC P1 P1B VDD VSS cayds_tg
-XFCN CRTN CMC P1 P1B VDD VSS cayds_tg
-XFVP CRBP VCM P2 P2B VDD VSS cayds_tg
-XFVN CRBN VCM P2 P2B VDD VSS cayds_tg
-XFBP CRTP VBC P2 P2B VDD VSS cayds_tg
-XFBN CRTN VBC P2 P2B VDD VSS cayds_tg
+* CMFB switches n 0.5 p 1: CMC floats, so each switch charge Q moves the
+* output CM by Q/Cc (4/0.15 + 8/0.35 gates: +36 mV int1, +80 mV int2, ff_cold)
+XFOP CRBP OUTP P1 P1B VDD VSS cayds_tg wn=0.5 wp=1
+XFON CRBN OUTN P1 P1B VDD VSS cayds_tg wn=0.5 wp=1
+XFCP CRTP CMC P1 P1B VDD VSS cayds_tg wn=0.5 wp=1
+XFCN CRTN CMC P1 P1B VDD VSS cayds_tg wn=0.5 wp=1
+XFVP CRBP VCM P2 P2B VDD VSS cayds_tg wn=0.5 wp=1
+XFVN CRBN VCM P2 P2B VDD VSS cayds_tg wn=0.5 wp=1
+XFBP CRTP VBC P2 P2B VDD VSS cayds_tg wn=0.5 wp=1
+XFBN CRTN VBC P2 P2B VDD VSS cayds_tg wn=0.5 wp=1
 
-* -- Cs1: 10 units a side, top plate (first terminal) on the switch side
+* -- Cs1: 10 units a side (0.53 pF): kT/C gives 91 dB in band
 XCSP0 TOPP BPP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSP1 TOPP BPP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSP2 TOPP BPP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -101,7 +73,7 @@ XCSN7 TOPN BPN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN8 TOPN BPN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN9 TOPN BPN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* -- Cint1: 40 units a side, top plate on the summing node, bottom on the output
+* -- Cint1: 40 units a side (2.12 pF): a1 = Cs1/Cint1 = 1/4 exactly
 XCIP0 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCIP1 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCIP2 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -183,16 +155,4 @@ XCIN37 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCIN38 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCIN39 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* -- wire-load estimates (schematic only; removed once drawn)
-* bottom plates: Cs1 array routing plus the DAC and VIN switch junctions
-CWBPP BPP VSS 20f
-CWBPN BPN VSS 20f
-* top plates and summing nodes: short runs inside the array
-CWTPP TOPP VSS 5f
-CWTPN TOPN VSS 5f
-CWSMP SUMP VSS 5f
-CWSMN SUMN VSS 5f
-* outputs: the Cint1 array's bottom-plate run and the CMFB
-CWOUP OUTP VSS 10f
-CWOUN OUTN VSS 10f
 .ends cayds_sc1

@@ -1,29 +1,7 @@
-* cayds_sc2: the second integrator's switched-capacitor network and its
-* switched-capacitor common-mode feedback (the CAYDS architecture, Blocks).
-*
-*   x2[n+1] = x2[n] + a2 (x1[n] - b2 v[n]),  a2 = C2a/Cint2 = 1/2,
-*   a2 b2 = C2b/Cint2 = 1/4.
-* Phase 1: C2a samples x1 (bottom plate on X1 through a late P1D switch)
-*   against VCM (top plate, early P1); C2b's bottom plate is held at VCM by
-*   this cell's own P1D switch (design review R10: without it the plate
-*   floats at the last reference and the loop limit-cycles).
-* Phase 2: the shared top plate goes to the summing node (early P2); C2a's
-*   bottom plate goes to VCM (late P2D, non-inverting), the DAC drives C2b's
-*   bottom plate (BPP/BPN) to VREFP or VREFN (inverting). SUMP takes its
-*   feedback from OUTP, so the parent joins SUMP to the OTA's INN.
-* RSTI: Cint2 shorted (T-switch), outputs on VCM, CMC on VBC.
-*
-* Capacitors: the unit of cayds_sc1 (cap_mim_m3_1 5 x 5 um, 53 fF), one
-* instance each, bottom plate (second terminal) on the driven side.
-*   C2a   = 4 units a side (0.21 pF)
-*   C2b   = 2 units a side (0.11 pF)
-*   Cint2 = 8 units a side (0.42 pF)
-*   Cc = Cr = 1 unit a side: the CMFB; the common mode settles by half a cycle.
-*   The refresh caps are across the outputs in phase 2 (see the CMFB below).
-* Switches: cayds_tg at the default size (3.4 kOhm worst, ss_cold): with
-* at most 0.32 pF behind them the RC is 1.1 ns. As in cayds_sc1, the top
-* plate to VCM and the summing-node side of the reset take lp = 1 against
-* leakage, and the top plate to the summing node wn = 12 with lp = 1.
+* cayds_sc2: int2's SC network and SC CMFB; x2 += a2 (x1 - b2 v), a2 = 1/2
+* C2a 4, C2b 2, Cint2 8 units a side (53 fF unit, own instances), bottom
+* plate (second terminal) on the driven side; C2b's plate on VCM in P1 (R10)
+* switches at the default gate: 3.4 kOhm worst, RC 1.1 ns into 0.32 pF
 .subckt cayds_sc2 X1P X1N BPP BPN SUMP SUMN OUTP OUTN CMC VBC VCM
 + P1 P1B P1D P1DB P2 P2B P2D P2DB RSTI RSTIB VDD VSS
 
@@ -54,7 +32,8 @@ XRIN2 RMN OUTN RSTI RSTIB VDD VSS cayds_tg
 XRMN RMN VCM RSTIB RSTI VDD VSS cayds_tg
 XROP OUTP VCM RSTI RSTIB VDD VSS cayds_tg
 XRON OUTN VCM RSTI RSTIB VDD VSS cayds_tg
-XRCM CMC VBC RSTI RSTIB VDD VSS cayds_tg
+* small: its charge at release shifts the CM by Q/Cc
+XRCM CMC VBC RSTI RSTIB VDD VSS cayds_tg wn=0.5 wp=1
 
 * -- SC CMFB: sense caps Cc (always), refresh caps Cr, one unit each. Unlike
 *    cayds_sc1, the refresh caps join the outputs in phase 2 and are charged to
@@ -65,14 +44,16 @@ XCCP CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCCN CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCRP CRTP CRBP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCRN CRTN CRBN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XFOP CRBP OUTP P2 P2B VDD VSS cayds_tg
-XFON CRBN OUTN P2 P2B VDD VSS cayds_tg
-XFCP CRTP CMC P2 P2B VDD VSS cayds_tg
-XFCN CRTN CMC P2 P2B VDD VSS cayds_tg
-XFVP CRBP VCM P1 P1B VDD VSS cayds_tg
-XFVN CRBN VCM P1 P1B VDD VSS cayds_tg
-XFBP CRTP VBC P1 P1B VDD VSS cayds_tg
-XFBN CRTN VBC P1 P1B VDD VSS cayds_tg
+* CMFB switches n 0.5 p 1: CMC floats, so each switch charge Q moves the
+* output CM by Q/Cc (4/0.15 + 8/0.35 gates: +36 mV int1, +80 mV int2, ff_cold)
+XFOP CRBP OUTP P2 P2B VDD VSS cayds_tg wn=0.5 wp=1
+XFON CRBN OUTN P2 P2B VDD VSS cayds_tg wn=0.5 wp=1
+XFCP CRTP CMC P2 P2B VDD VSS cayds_tg wn=0.5 wp=1
+XFCN CRTN CMC P2 P2B VDD VSS cayds_tg wn=0.5 wp=1
+XFVP CRBP VCM P1 P1B VDD VSS cayds_tg wn=0.5 wp=1
+XFVN CRBN VCM P1 P1B VDD VSS cayds_tg wn=0.5 wp=1
+XFBP CRTP VBC P1 P1B VDD VSS cayds_tg wn=0.5 wp=1
+XFBN CRTN VBC P1 P1B VDD VSS cayds_tg wn=0.5 wp=1
 
 * -- C2a (4 units), C2b (2 units), Cint2 (8 units) a side
 XCAP0 TOPP BAP sky130_fd_pr__cap_mim_m3_1 w=5 l=5

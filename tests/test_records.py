@@ -9,8 +9,9 @@ import pytest
 
 from cayds import (InputError, Record, edges, merge, read_record, read_wrdata,
                    same_corner, sample_at, write_record)
+from cayds.records import read_wrdata_runs
 
-DATA = Path(__file__).parent / "data"
+CASES = Path(__file__).parent / "cases"
 
 GOOD = """\
 # corner = ss_hot
@@ -117,13 +118,29 @@ def test_read_wrdata_layout_with_and_without_vecnames(tmp_path):
     assert named.corner == "tt" and named.source.endswith("n.txt")
 
 
+def test_read_wrdata_runs_splits_appended_runs(tmp_path):
+    """Two runs written with 'set appendwrite': one Record each."""
+    second = WRDATA_NAMED.replace("5.00000000e-01", "7.00000000e-01")
+    runs = read_wrdata_runs(write(tmp_path, "a.txt", WRDATA_NAMED + second), ["in", "out"], "tt")
+    assert [r.data[1, 1] for r in runs] == [0.5, 0.7]
+    assert [r.meta["run"] for r in runs] == ["0", "1"]
+
+
+def test_read_wrdata_runs_needs_a_header_on_every_run(tmp_path):
+    plain = WRDATA_NAMED.split("\n", 1)[1]
+    with pytest.raises(InputError, match="header line"):
+        read_wrdata_runs(write(tmp_path, "b.txt", plain + WRDATA_NAMED), ["in", "out"], "tt")
+    with pytest.raises(InputError, match="not increasing"):
+        read_wrdata_runs(write(tmp_path, "c.txt", WRDATA_NAMED + plain), ["in", "out"], "tt")
+
+
 def test_read_wrdata_of_a_real_ngspice_run(tmp_path):
-    """tests/data/rc_wrdata.cir: an RC of 1 us, a 1 V step at 0.5 us with 10 ns edges.
+    """tests/cases/rc_wrdata.cir: an RC of 1 us, a 1 V step at 0.5 us with 10 ns edges.
 
     ngspice is a tool the project needs: where it is missing this case fails.
     """
     assert shutil.which("ngspice"), "ngspice is not installed: it is needed"
-    subprocess.run(["ngspice", "-b", str(DATA / "rc_wrdata.cir")], cwd=tmp_path,
+    subprocess.run(["ngspice", "-b", str(CASES / "rc_wrdata.cir")], cwd=tmp_path,
                    capture_output=True, check=True, timeout=60)
     plain = read_wrdata(tmp_path / "rc_plain.txt", ["in", "out"], "tt")
     named = read_wrdata(tmp_path / "rc_named.txt", ["in", "out"], "tt")

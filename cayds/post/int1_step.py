@@ -1,14 +1,4 @@
-"""Post script of the int1_step bench: settling of the first integrator.
-
-Reads int1_step.dat (benches/int1_step.sp) from $SIGNOFF_DIR and prints:
-
-  settle_ns       from the 50 % rise of P2D that starts the stretched phase 2
-                  to the last exit of x1 from +-0.4 mV (0.1 % of 0.4 V) of
-                  its final value (the CAYDS architecture, Settling)
-  step_v          the step of x1 (final value less x1 at the end of phase 1)
-  clk_to_p2d_ns   the clock latency, CLK fall to P2D rise (design review R4)
-  slew_ns         time from P2D rise until x1 is within 10 % of the step
-"""
+"""Post script of int1_step: settling, step size and clock latency of int1."""
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +15,7 @@ FINAL_SPAN = 20e-9    # s: the final value is x1 averaged over this before P2 fa
 def main() -> int:
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
-    rec = read_wrdata(folder / "int1_step.dat", ["clkv", "p2dv", "p2v", "x1"], env("SIGNOFF_CORNER"))
+    rec = read_wrdata(folder / "int1_step.dat", ["clkv", "p2dv", "p2v", "x1", "rstiv"], env("SIGNOFF_CORNER"))
     t, x1 = rec["t"], rec["x1"]
     half = vdd / 2
     # the stretched phase 2 is the longest P2D pulse of the run
@@ -38,6 +28,9 @@ def main() -> int:
     if widths[k] < 1e-6:
         raise InputError(f"{rec.source}: no stretched phase 2 (longest P2 after P2D {widths[k]:g} s)")
     t0, t_end = rises[k], rises[k] + widths[k]
+    released = edges(t, rec["rstiv"], half, rising=False)
+    if released.size != 1 or released[0] > t0:
+        raise InputError(f"{rec.source}: RSTI does not fall once before the stretched phase 2")
     final = final_value(t, x1, t_end - 1e-9, FINAL_SPAN)
     clk_falls = edges(t, rec["clkv"], half, rising=False)
     lead = clk_falls[clk_falls < t0]

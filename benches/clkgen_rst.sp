@@ -1,0 +1,37 @@
+CAYDS clkgen_rst: RST released across a CLK rise in 100 ps steps
+* CLK crosses VDD/2 at 2.5005 us; the RST fall's midpoint steps from
+* 1.5 ns before it to 1.5 ns after, 31 runs. Loads as in clkgen.
+.param trst=2.5u
+VDD vdd 0 {vdd}
+VCLK clk 0 PULSE(0 {vdd} 0.5u 1n 1n {0.5/fclk-1n} {1/fclk})
+VRST rst 0 PWL(0 {vdd} {trst} {vdd} {trst+1n} 0)
+XDUT clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_clkgen
+CP1 p1 0 0.32p
+CP1B p1b 0 0.3p
+CP1D p1d 0 0.3p
+CP1DB p1db 0 0.3p
+CP2 p2 0 0.3p
+CP2B p2b 0 0.3p
+CP2D p2d 0 0.3p
+CP2DB p2db 0 0.3p
+CRI rsti 0 0.3p
+CRIB rstib 0 0.3p
+.control
+set num_threads=1
+set appendwrite
+set wr_vecnames
+let k = 0
+while k < 31
+  let t = 2.5u - 1.5n + k*100p
+  alterparam trst = $&t
+  reset
+  tran 0.5n 4.8u 2.3u
+  let rstv = v(rst)
+  let clkv = v(clk)
+  let p1v = v(p1)
+  let rstiv = v(rsti)
+  wrdata clkgen_rst.dat rstv clkv p1v rstiv
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,22 @@
+CAYDS ota2_offset: OTA2 input-referred offset in unity gain
+* unity gain: OUTP to INN, OUTN to INP; Vos = OUTP - OUTN
+* output CM: the SC CMFB's steady-state law on CMC
+VDD vdd 0 {vdd}
+IB vdd ibias {ibias}
+XB ibias ib1 ib2 vdd 0 cayds_bias
+* OTA1's diode on IB1
+XQ ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDUT inp inn outp outn cmc vbc ib2 vdd 0 cayds_ota2
+VFP outp inn 0
+VFN outn inp 0
+BCM cmc 0 V = max(V(vbc), 0.3) + (V(outp) + V(outn))/2 - {vcm}
+.nodeset v(outp)={vcm} v(outn)={vcm} v(vbc)=0.7 v(cmc)=0.7
+.control
+set num_threads=1
+op
+let offset_mv = (v(outp) - v(outn))*1000
+let out_cm = (v(outp) + v(outn))/2
+echo "offset_mv = $&offset_mv"
+echo "out_cm = $&out_cm"
+.endc
+.end

@@ -1,0 +1,273 @@
+"""cayds_sc1 in gdstk: switch row, metal2 bus, MIM array; wires placed by coordinates."""
+import gdstk
+
+from layout.devices import cuts, label, rect, snap, tap_ring, tap_strip, tg, via_stack
+
+CELL = "cayds_sc1"
+
+# -- MIM array
+CAP = 5.0  # unit: cap_mim_m3_1 5 x 5 um
+PITCH = 7.0  # capm 2 um apart: 1.5 um to a foreign plate (capm.11 1.34)
+RIM = 0.5  # metal3 plate past the capm
+NCOL, NROW = 26, 7  # 24 x 5 core in a ring of dummies
+X0, Y0 = 3.0, 52.5  # lower-left capm of the ring
+# core columns, left to right: Cint1 P/N and Cs1 s/t common-centroid about the middle;
+# the right half mirrors the left with P and N swapped, so each side sees the same neighbours
+CORE = ["CrP", "CcP", "P", "N", "N", "P", "P", "N", "N", "P", "s", "t",
+        "t", "s", "N", "P", "P", "N", "N", "P", "P", "N", "CcN", "CrN"]
+KIND = {  # top net, bottom net, units from the bottom core row (the rest are dummies)
+    "P": ("SUMP", "OUTP", 5), "N": ("SUMN", "OUTN", 5),  # Cint1
+    "s": ("TOPP", "BPP", 5), "t": ("TOPN", "BPN", 5),  # Cs1
+    "CcP": ("CMC", "OUTP", 2), "CcN": ("CMC", "OUTN", 2),  # CMFB sense
+    "CrP": ("CRTP", "CRBP", 1), "CrN": ("CRTN", "CRBN", 1),  # CMFB refresh
+}
+FEED = 1.3  # metal4 top strip and feeders: 3 vias wide
+# narrow top strip: Magic counts metal4 over metal3 under the capm as wiring,
+# on top of the MIM model's own (3.5 fF a unit with a full plate)
+TOP_OFF, BOT_OFF = 1.35, 1.55  # strip and feeders from the column centre: top left, bottom right
+
+# -- switch row
+NY, PY = 7.1, 13.2  # NMOS and PMOS diffusion bottoms
+WN_F, WP_F = 4.0, 8.0  # finger widths: wn = 8, 12 as 2, 3 fingers; smaller gates one finger
+EN_Y = {"P1D": 1.2, "P1": 2.0, "P2": 2.8, "RSTI": 3.6, "RSTIB": 4.4}  # NMOS gates
+ENB_Y = {"P1DB": 23.8, "P1B": 24.6, "P2B": 25.4, "RSTIB": 26.2, "RSTI": 27.0}  # PMOS gates
+RAIL_W = 0.4
+PTAP_Y = (5.5, 5.91)  # substrate tap under the NMOS
+NTAP_Y = (22.4, 22.81)  # well tap over the PMOS bars
+NWELL_Y = (12.2, 23.0)
+YA, YB = PY + 2.0, PY + 3.2  # A and B joins across the PMOS fingers
+# (name, A, B, EN, ENB, wn, wp, lp) by gap between array columns
+SWITCHES = [
+    ("XFBP", "CRTP", "VBC", "P2", "P2B", 0.5, 1, 0.35),
+    ("XFCP", "CRTP", "CMC", "P1", "P1B", 0.5, 1, 0.35),
+    ("XFVP", "CRBP", "VCM", "P2", "P2B", 0.5, 1, 0.35),
+    ("XFOP", "CRBP", "OUTP", "P1", "P1B", 0.5, 1, 0.35),
+    ("XROP", "OUTP", "VCM", "RSTI", "RSTIB", 4, 8, 0.35),
+    ("XRIP2", "RMP", "OUTP", "RSTI", "RSTIB", 4, 8, 0.35),
+    ("XRMP", "RMP", "VCM", "RSTIB", "RSTI", 4, 8, 0.35),
+    ("XRIP", "SUMP", "RMP", "RSTI", "RSTIB", 4, 8, 1.0),
+    ("XSTCP", "TOPP", "VCM", "P1", "P1B", 4, 8, 1.0),
+    ("XSTSP", "TOPP", "SUMP", "P2", "P2B", 12, 24, 1.0),
+    ("XSINP", "VINP", "BPP", "P1D", "P1DB", 8, 16, 0.35),
+    ("XRCM", "CMC", "VBC", "RSTI", "RSTIB", 0.5, 1, 0.35),
+    ("XSINN", "VINN", "BPN", "P1D", "P1DB", 8, 16, 0.35),
+    ("XSTSN", "TOPN", "SUMN", "P2", "P2B", 12, 24, 1.0),
+    ("XSTCN", "TOPN", "VCM", "P1", "P1B", 4, 8, 1.0),
+    ("XRIN", "SUMN", "RMN", "RSTI", "RSTIB", 4, 8, 1.0),
+    ("XRMN", "RMN", "VCM", "RSTIB", "RSTI", 4, 8, 0.35),
+    ("XRIN2", "RMN", "OUTN", "RSTI", "RSTIB", 4, 8, 0.35),
+    ("XRON", "OUTN", "VCM", "RSTI", "RSTIB", 4, 8, 0.35),
+    ("XFON", "CRBN", "OUTN", "P1", "P1B", 0.5, 1, 0.35),
+    ("XFVN", "CRBN", "VCM", "P2", "P2B", 0.5, 1, 0.35),
+    ("XFCN", "CRTN", "CMC", "P1", "P1B", 0.5, 1, 0.35),
+    ("XFBN", "CRTN", "VBC", "P2", "P2B", 0.5, 1, 0.35),
+]
+
+# -- bus: metal2 tracks, top (array side) to bottom; two nets share a track apart.
+# P and N nets mirror about TOPP/TOPN; CMC and the outputs sit between quiet or shared tracks
+TRACKS = [("CRTP", "CRTN"), ("CRBP", "CRBN"), ("CMC",), ("VBC",), ("OUTP",), ("SUMP",),
+          ("TOPP",), ("TOPN",), ("SUMN",), ("OUTN",), ("VCM",), ("BPP",), ("BPN",),
+          ("VINP",), ("VINN",), ("RMP", "RMN")]
+TRACK_TOP, TRACK_PITCH, TRACK_W = 50.1, 1.1, 0.5
+LEFT_PORTS = ["VINP", "VINN", "BPP", "BPN", "VCM"]
+
+# -- cell edge and the OTA's straps (abutment contract)
+W, H = 185.0, 101.5
+STRAP_W = 0.8
+STRAPS = {"VSS": 4, "VDD": 8, "SUMP": 12, "SUMN": 16, "OUTP": 20, "OUTN": 24, "CMC": 28, "VBC": 32}
+# metal3 verticals from the bus down to the straps
+STAIR_X = {"VBC": 176.6, "OUTN": 177.6, "SUMN": 178.6, "SUMP": 179.6, "OUTP": 180.6, "CMC": 181.6}
+VDD_X = 183.0  # metal1 from the well tap down to the VDD strap
+STUB_Y = {"P2D": 29.0, "P2DB": 30.2}  # ports with no device here
+
+def _xc(j):
+    return X0 + PITCH * j + CAP / 2
+
+
+def _yb(i):
+    return Y0 + PITCH * i
+
+
+def _track_y():
+    ys = {}
+    for k, nets in enumerate(TRACKS):
+        for n in nets:
+            ys[n] = snap(TRACK_TOP - k * TRACK_PITCH)
+    return ys
+
+
+def _site(i, j):
+    """(top net, bottom net) of a core unit, or None for a dummy."""
+    if 1 <= i <= NROW - 2 and 1 <= j <= NCOL - 2:
+        top, bot, n = KIND[CORE[j - 1]]
+        if i <= n:
+            return top, bot
+    return None
+
+
+def _array(cell):
+    """MIM units, plates joined per column, dummies tied top to bottom on VSS; returns the
+    feeders' lower ends wanted: [(net, x)]."""
+    def plate_net(i, j):
+        s = _site(i, j)
+        return s[1] if s else "VSS"
+
+    yt = _track_y()
+    ends = []
+    for i in range(NROW):
+        for j in range(NCOL):
+            x, y, xc = X0 + PITCH * j, _yb(i), _xc(j)
+            net = plate_net(i, j)
+            rect(cell, "capm", x, y, x + CAP, y + CAP)
+            rect(cell, "met3", x - RIM, y - RIM, x + CAP + RIM, y + CAP + RIM)
+            if i + 1 < NROW and plate_net(i + 1, j) == net:
+                if net == "VSS":
+                    rect(cell, "met3", x - RIM, y + CAP, x + CAP + RIM, y + PITCH)
+                else:  # clear of the top strip, over 3 um wide so that it counts as
+                    # the plates' own wide metal (met3.3c)
+                    rect(cell, "met3", xc - 0.35, y + CAP, x + CAP + RIM, y + PITCH)
+            if j + 1 < NCOL and net == "VSS" and plate_net(i, j + 1) == "VSS":
+                rect(cell, "met3", x + CAP, y - RIM, x + PITCH, y + CAP + RIM)
+            if _site(i, j):
+                xt = xc - TOP_OFF
+                cuts(cell, "via3", xt - FEED / 2 + 0.065, y + 0.5, xt + FEED / 2 - 0.065, y + CAP - 0.5, 0.2, 0.2)
+            else:
+                # dummy: via3 column up the middle, tied to its own plate below the capm
+                cuts(cell, "via3", xc - 0.1, y + 0.5, xc + 0.1, y + CAP - 0.5, 0.2, 0.2)
+                rect(cell, "via3", xc - 0.1, y - 0.35, xc + 0.1, y - 0.15)
+                rect(cell, "met4", xc - 0.35, y - 0.415, xc + 0.35, y + CAP - 0.435)
+    # each core column: one metal4 strip over its units' vias, down to the bus (top plate);
+    # bottom plate through rim vias under the lowest unit, down to the bus
+    cb = _yb(1)
+    for j in range(1, NCOL - 1):
+        top, bot = _site(1, j)
+        n = KIND[CORE[j - 1]][2]
+        xc = _xc(j)
+        xt, xb = xc - TOP_OFF, xc + BOT_OFF
+        rect(cell, "met4", xt - FEED / 2, yt[top] - 0.25, xt + FEED / 2, _yb(n) + CAP - 0.3)
+        cuts(cell, "via3", xb - FEED / 2 + 0.065, cb - 0.4, xb + FEED / 2 - 0.065, cb - 0.2, 0.2, 0.2)
+        rect(cell, "met4", xb - FEED / 2, yt[bot] - 0.25, xb + FEED / 2, cb - 0.135)
+        ends += [(top, xt), (bot, xb)]
+    # dummy ring to the p-tap ring: left side and top
+    for i in range(NROW):
+        yc = _yb(i) + CAP / 2
+        rect(cell, "met3", 0.9, yc - 0.3, X0 - RIM + 0.1, yc + 0.3)
+        via_stack(cell, 1.2, yc, "met1", "met3")
+        rect(cell, "met1", 0.045, yc - 0.16, 1.36, yc + 0.16)
+    ytop = _yb(NROW - 1) + CAP + RIM
+    for j in range(0, NCOL, 4):
+        xc = _xc(j)
+        rect(cell, "met3", xc - 0.3, ytop - 0.1, xc + 0.3, ytop + 0.85)
+        via_stack(cell, xc, ytop + 0.6, "met1", "met3")
+        rect(cell, "met1", xc - 0.16, ytop + 0.6, xc + 0.16, H - 0.045)
+    return ends
+
+
+def _switches(cell):
+    """The switch row; returns risers' feet [(net, x, y)] and the row's x extent."""
+    feet, x_lo, x_hi = [], None, None
+    for g, (_, a, b, en, enb, wn, wp, lp) in enumerate(SWITCHES):
+        mid = X0 + PITCH * g + CAP + 1.0  # risers in the gap between array columns
+        d = 0.6 + lp
+        x = mid - d / 2 - 0.3
+        f, bars, (n, p) = tg(cell, x, NY, PY, a, b, en, enb, wn, wp, lp, YA, YB, min(wn, WN_F), min(wp, WP_F))
+        top = p["sd_y"][1]
+        if top < YB:  # short PMOS: its strips up to the A and B joins
+            for k, xs in enumerate(p["sd"]):
+                rect(cell, "met1", xs - 0.16, top - 0.01, xs + 0.16, YA if k % 2 == 0 else YB)
+        feet += [(net, fx, fy) for net, (fx, fy) in f.items()]
+        for net, xs, box, side in bars:
+            if side == "s":
+                y = EN_Y[net]
+                rect(cell, "met1", xs - 0.15, y, xs + 0.15, box[1] + 0.01)
+            else:
+                y = ENB_Y[net]
+                rect(cell, "met1", xs - 0.15, box[3] - 0.01, xs + 0.15, y)
+            via_stack(cell, xs, y, "met1", "met2")
+        x_lo = x if x_lo is None else x_lo
+        x_hi = max(n["box"][2], p["box"][2])
+    return feet, x_lo, x_hi
+
+
+def build(lib, labels=True):
+    """Draw cayds_sc1 into lib; returns (cell, ports) with ports {net: (layer, x, y)}."""
+    cell = lib.new_cell(CELL)
+    tap_ring(cell, (0, 0, W, H), "p", flush="r")  # li and met1 merge with the OTA's ring
+    ports = {}
+    ends = _array(cell)
+    feet, x_lo, x_hi = _switches(cell)
+    yt = _track_y()
+
+    # wells and taps of the switch row
+    xw0, xw1 = x_lo - 1.2, x_hi + 1.0
+    rect(cell, "nwell", xw0, NWELL_Y[0], xw1, NWELL_Y[1])
+    tap_strip(cell, xw0 + 0.5, NTAP_Y[0], xw1 - 0.5, NTAP_Y[1], "n", metal=False)
+    ytap = (NTAP_Y[0] + NTAP_Y[1]) / 2
+    cuts(cell, "mcon", xw1 - 1.5, ytap - 0.085, xw1 - 0.6, ytap + 0.085, 0.17, 0.19)
+    rect(cell, "met1", xw1 - 1.55, ytap - 0.16, VDD_X + 0.16, ytap + 0.16)
+    rect(cell, "met1", VDD_X - 0.16, STRAPS["VDD"], VDD_X + 0.16, ytap + 0.16)
+    via_stack(cell, VDD_X, STRAPS["VDD"], "met1", "met2")
+    tap_strip(cell, 0.0, PTAP_Y[0], x_hi + 0.5, PTAP_Y[1], "p", metal=False, inset=0.6)  # into the ring
+
+    # gate rails, ports at the left edge; RSTI and RSTIB meet on metal3 there
+    rail_x1 = x_hi + 0.5
+    for rails in (EN_Y, ENB_Y):
+        for net, y in rails.items():
+            rect(cell, "met2", 0.0, y - RAIL_W / 2, rail_x1, y + RAIL_W / 2)
+    for k, net in enumerate(("RSTI", "RSTIB")):
+        xv = 1.6 + k
+        rect(cell, "met3", xv - 0.2, EN_Y[net], xv + 0.2, ENB_Y[net])
+        via_stack(cell, xv, EN_Y[net], "met2", "met3")
+        via_stack(cell, xv, ENB_Y[net], "met2", "met3")
+    for net, y in EN_Y.items():
+        ports[net] = ("met2", 0.3, y)
+    for net in ("P1DB", "P1B", "P2B"):
+        ports[net] = ("met2", 0.3, ENB_Y[net])
+    for net, y in STUB_Y.items():
+        rect(cell, "met2", 0.0, y - RAIL_W / 2, 2.5, y + RAIL_W / 2)
+        ports[net] = ("met2", 0.3, y)
+
+    # risers up to the bus
+    for net, x, y in feet:
+        rect(cell, "met3", x - 0.2, y, x + 0.2, yt[net])
+        via_stack(cell, x, yt[net], "met2", "met3")
+    # feeders land on the bus
+    for net, x in ends:
+        via_stack(cell, x, yt[net], "met2", "met4", nx=3)
+
+    # tracks: each spans its connections
+    span = {}
+    for net, x in ends:
+        span.setdefault(net, []).append(x)
+    for net, x, _ in feet:
+        span.setdefault(net, []).append(x)
+    for net, x in STAIR_X.items():
+        span[net].append(x)
+    for net in LEFT_PORTS:
+        span[net].append(0.0)
+    for net, xs in span.items():
+        y = yt[net]
+        x0 = 0.0 if net in LEFT_PORTS else min(xs) - 0.7
+        rect(cell, "met2", x0, y - TRACK_W / 2, max(xs) + 0.7, y + TRACK_W / 2)
+    for net in LEFT_PORTS:
+        ports[net] = ("met2", 0.3, yt[net])
+
+    # staircase to the straps
+    for net, x in STAIR_X.items():
+        ys = STRAPS[net]
+        rect(cell, "met3", x - 0.2, ys, x + 0.2, yt[net])
+        via_stack(cell, x, yt[net], "met2", "met3")
+        via_stack(cell, x, ys, "met2", "met3")
+        rect(cell, "met2", x - 0.4, ys - STRAP_W / 2, W, ys + STRAP_W / 2)
+    rect(cell, "met2", VDD_X - 0.4, STRAPS["VDD"] - STRAP_W / 2, W, STRAPS["VDD"] + STRAP_W / 2)
+    rect(cell, "met2", W - 2.5, STRAPS["VSS"] - STRAP_W / 2, W, STRAPS["VSS"] + STRAP_W / 2)
+    via_stack(cell, W - 0.205, STRAPS["VSS"], "met1", "met2")
+    for net, y in STRAPS.items():
+        ports[net] = ("met2", W - 0.4, y)
+
+    ports = {net: (layer, snap(x), snap(y)) for net, (layer, x, y) in ports.items()}
+    if labels:
+        for net, (layer, x, y) in ports.items():
+            label(cell, net, layer, x, y)
+    return cell, ports
+

@@ -5,7 +5,7 @@ mean, settling time, and SNDR/SFDR of Hann-windowed coherent spectra (the
 CAYDS specification; the CAYDS architecture, Loop, Settling and Noise).
 Python 3.11 and numpy only. Tests: `python3 -m pytest -q` at the top of the
 work tree (`requirements.txt` lists what they need; the case that runs
-ngspice on `tests/data/rc_wrdata.cir` fails where ngspice is absent).
+ngspice on `tests/cases/rc_wrdata.cir` fails where ngspice is absent).
 
 ## Record format
 

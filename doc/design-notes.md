@@ -47,8 +47,8 @@ ns at ss_hot and 877 ns at ff_cold, against 141 ns at tt: x1 crept by 0.3 to
    charge their PMOS and NMOS inject onto CMC is closer to balanced. Their
    return did not change int2's output common mode at the first window's
    start (+19.7 to +79.7 mV in the last sign-off run, pending): that offset
-   appeared with the move of int2's CMFB refresh to phase 2, and its cause is
-   not yet worked out.
+   appeared with the move of int2's CMFB refresh to phase 2; its cause was
+   the CMFB switches' channel charge (below).
 2. Numerics. With both fixes the drift remained: ngspice's default reltol of
    1e-3 lets the charge on the floating summing nodes wander by ~0.4 mV of x1,
    the whole 0.1 % band. reltol = 1e-4 with Gear integration removes it:
@@ -72,6 +72,21 @@ not have: a VBC below ground turns on an off CMFB refresh switch and the ideal
 source absorbs the bias current. Fix: a .nodeset of the outputs, summing
 nodes, VBC and CMC, and VBC clamped at 0.3 V inside the law (the real VBC is
 0.6 to 0.75 V).
+
+**The integrators' output common mode jumped by phase.** Symptom: in `dcmean`
+at ff_cold (schematic, 24 December 2026) int1's output common mode sat at
+-2.5 mV at the end of every phase 1 and +36 mV at the end of every phase 2;
+int2's at +80 mV at the end of every phase 1 and +3.7 mV at the end of
+phase 2, from the first cycle after reset on (the rows at the first window's
+start read -23 and +79 mV). Cause: CMC floats on its sense capacitors, and in
+the phase when the refresh capacitors leave it, the channel charge of the
+CMFB switches (LVT gates n 4/0.15, p 8/0.35: the PMOS half's charge
+dominates) lands on CMC; the output stage then needs its old CMC, so the
+output common mode moves by Q/Cc (Cc = 2 units a side in int1, 1 in int2,
+hence the larger jump in int2). Fix: the nine CMFB and CMC-reset switches of
+each network at n 0.5/0.15, p 1/0.35; a 40-cycle copy of `dcmean`
+(build-local, schematic, ff_cold) then read int1 -6 mV / -2 mV and int2
++4 mV / -5 mV at the phase ends, and 13 mV at the first window's start.
 
 ## Benches and measurement code
 
