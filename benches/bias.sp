@@ -1,9 +1,5 @@
 CAYDS bias: output currents into the OTAs' local PMOS diodes
-* cayds_bias with 1 uA ({ibias}) into IBIAS; IB1 and IB2 each loaded by a
-* PMOS diode made like the OTAs' MPB (4 units of pfet_01v8_lvt 4/1 for 10 uA,
-* 4 units of 2/1 for 5 uA), so that the outputs sit at the level they see in the OTAs.
-* Targets (the CAYDS architecture, Blocks ports budgets): 10 and 5 uA within
-* +-5 % at every corner, own current <= 8 uA.
+* IB1, IB2 into PMOS diodes like the OTAs' MPB: 10 and 5 uA +- 5 %
 VDDB vddb 0 {vdd}
 VDDL vddl 0 {vdd}
 IREF vddb ibias {ibias}

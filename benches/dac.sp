@@ -1,14 +1,7 @@
 CAYDS dac: switch resistance, settling, decoding and current of cayds_dac
-* XDUT: the DAC with its loads (Cs1 = 0.5 pF on BP1P/BP1N, C2b = 0.1 pF
-* on BP2P/BP2N), references VREFP = vcm + vref/2 = 1.35 V and VREFN =
-* vcm - vref/2 = 0.45 V, a P2D-like phase (high 0.52..0.99 us of each
-* cycle, 0.5 ns edges) and D = 1, 1, 0, 0, 1, 1, 0, 0 in cycles 0..7 (D moves
-* at 0.005 us, in phase 1). In phase 1 (0..0.50 us, 1.01..1.50 us, ...) bench switches tie
-* the four plates to VCM, as the SC networks drive them there, so every
-* phase 2 starts the plates 0.45 V from their reference.
-* XRH / XRL: two more DACs held in phase 2 with D = 1 and D = 0, each plate
-* 1 mV from the reference that its switch connects: the DC on-resistance of
-* all eight switches at 0.45 V and 1.35 V.
+* loads Cs1 0.5 pF, C2b 0.1 pF; P2D-like phase 0.52..0.99 us a cycle
+* D = 1, 1, 0, 0, ... moving in phase 1; plates on VCM in phase 1
+* XRH / XRL: held in phase 2, plates 1 mV off: on-resistance
 
 .option reltol=1e-4
 VDD vdd 0 {vdd}

@@ -78,6 +78,13 @@ let ave = (v(outpe) - v(outne))/(v(inpe) - v(inne))
 let gain_swing_db = db(ave[0])
 echo "gain_swing_db = $&gain_swing_db"
 * ---- copy D: step; slew 20..80 %
+* A and E's 1 GH paths as wires: 1 GH stalled tran (design notes)
+alter la1 = 1e-12
+alter la2 = 1e-12
+alter lca = 1e-12
+alter le1 = 1e-12
+alter le2 = 1e-12
+alter lce = 1e-12
 option method=gear
 tran 0.2n 1u 0 0.5n
 let vod = v(outpd) - v(outnd)

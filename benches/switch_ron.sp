@@ -1,11 +1,7 @@
 CAYDS switch_ron: on-resistance of the LVT transmission gate over 0.45..1.35 V
-* The design review (R3, R5) bounds the switch in series with Cs1:
-* R_DAC + R_top <= 8 kOhm at the ss corners. This deck measures the project's
-* switch cell at its default size (the top-plate and summing-node switches)
-* at the input size wn = 8 (VIN sampling) and at the top-plate-to-summing-node
-* size (wn = 12, lp = 1), across the signal range
-* 0.45..1.35 V (VREFN..VREFP), with the gate fully on from the rails.
-* R = 1 mV / I with the switch's ends at V and V + 1 mV.
+* R3, R5: R_DAC + R_top <= 8 kOhm at the ss corners
+* default gate, VIN gate (wn = 8), top plate to SUM (wn = 12, lp = 1)
+* R = 1 mV / I over 0.45..1.35 V, gate fully on
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0

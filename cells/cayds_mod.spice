@@ -1,12 +1,4 @@
 * cayds_mod: the top; D = 1 is v = +1; loop a1 = 1/4, a2 = 1/2, b2 = 1/2
-.include'd by decks).
-*   VINP/VINN  differential input, full scale +-(VREFP - VREFN) = +-0.9 V
-*   VREFP/VREFN/VCM  references from the bench (1.35 / 0.45 / 0.9 V)
-*   IBIAS      1 uA into the bias mirror's NMOS diode
-*   CLK, RST   1 MHz clock (high = phase 1), reset (active high)
-*   D          the bitstream: D = 1 is v = +1
-* Loop (the CAYDS architecture, Loop): Boser-Wooley, two delaying
-* integrators, a1 = 1/4, a2 = 1/2, b2 = 1/2, NTF = (1 - z^-1)^2.
 .include cells/cayds_int1.spice
 .include cells/cayds_int2.spice
 .subckt cayds_mod VINP VINN VREFP VREFN VCM IBIAS CLK RST D VDD VSS

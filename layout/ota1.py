@@ -6,18 +6,18 @@ CELL = "cayds_ota1"
 
 # device groups as in cells/cayds_ota1.spice: W (total or unit), L, units
 PAIR_W, PAIR_L, PAIR_NF = 11.0, 5.0, 4  # M1, M2: 4 fingers each, ABBA over BAAB
-LOAD_W, LOAD_L, LOAD_N = 1.5, 6.0, 8  # M3, M4: units a side
-MCY_N, MCX_N = 2, 2  # CM-loop diode, its twin: load units
-MIR_W, MIR_L = 4.0, 1.0  # MPB, MPM, M6 unit
+LOAD_W, LOAD_L, LOAD_N = 6.0, 5.0, 8  # M3, M4: units a side
+MCY_N, MCX_N = 4, 4  # CM-loop diode, its twin: load units
+MIR_W, MIR_L = 8.0, 1.25  # MPB, MPM, M6 unit
 MPB_N, MPM_N, M6_N = 4, 1, 5
 SNK_W, SNK_L = 2.5, 2.0  # MNB, M5, MCT, M7 unit
-MNB_N, M5_N, MCT_N, M7_N = 1, 4, 1, 5
-MC_W, MC_L = 2.0, 1.0  # MC1..MC4
-MQ2_W, MQ2_L = 2.0, 1.0
+MNB_N, M5_N, MCT_N, M7_N = 1, 4, 2, 5
+MC_W, MC_L = 4.0, 1.0  # MC1..MC4
+MQ2_W, MQ2_L = 4.0, 1.25  # half an M6 unit
 MQ_W, MQ_L = 1.8, 4.0
 MQN_W, MQN_L = 1.25, 2.0
 MR_W, MR_L = 2.8, 0.5
-CC_W = 21.8  # Cc, square
+CC_W = 21.5  # Cc, square
 
 # abutment contract: left-edge metal2 straps, 0.8 wide, centre y
 STRAPS = {"VSS": 4, "VDD": 8, "INN": 12, "INP": 16, "OUTP": 20, "OUTN": 24, "CMC": 28, "VBC": 32}
@@ -58,14 +58,14 @@ def interleaved(kind, w, l, n, dp, dn, gp, gn, src, lvt):
 
 def rows_spec():
     """The device rows, bottom to top, each a list of islands."""
-    assert PAIR_NF == 4 and MNB_N == 1 and MCT_N == 1 and M5_N % 2 == 0 and MPM_N == 1 and MPB_N % 2 == 0
+    assert PAIR_NF == 4 and MNB_N == 1 and M5_N % 2 == 0 and MPM_N == 1 and MPB_N % 2 == 0
     assert LOAD_N % 4 == 0 and MCY_N % 2 == 0 and MCX_N % 2 == 0
     pw = PAIR_W / PAIR_NF
     dummy_n = island("n", pw, PAIR_L, ["VSS", None], ["VSS"], ties="lr")
     sinks = [
         interleaved("n", SNK_W, SNK_L, M7_N, "OUTP", "OUTN", "CMC", "CMC", "VSS", False),
-        island("n", SNK_W, SNK_L, ["VBC", "VSS"] + ["TAIL", "VSS"] * (M5_N // 2) + ["CT"],
-               ["VBC"] * (M5_N + 2), lvt=False),
+        island("n", SNK_W, SNK_L, ["VBC", "VSS"] + ["TAIL", "VSS"] * (M5_N // 2)
+               + [("CT", "VSS")[k % 2] for k in range(MCT_N)], ["VBC"] * (M5_N + 1 + MCT_N), lvt=False),
         island("n", MQN_W, MQN_L, ["VSS", "G"], ["VBC"], lvt=False),
     ]
     pair1 = [dummy_n, island("n", pw, PAIR_L, ["A1P", "TAIL", "A1N", "TAIL", "A1P"], ["INP", "INN", "INN", "INP"]),
@@ -221,7 +221,8 @@ def build(lib, labels=True, probes=None):
     nring_y0 = snap(ptap_y + RING + 0.6)
     y = place(byname["mirror"], nring_y0 + RING + 0.4)
     y = place(byname["loads1"], y + 0.4)
-    y = place(byname["loads2"], y + 0.4)
+    ntap_y = snap(y + 0.5)  # n-tap between the load rows (latch-up: p-diff within 15 um of an n-tap)
+    y = place(byname["loads2"], ntap_y + RING + 0.5)
     nring_y1 = snap(y + 0.4 + RING)
 
     # devices, strips, stubs, tracks
@@ -266,6 +267,7 @@ def build(lib, labels=True, probes=None):
     px1 = max(xd + m["width"] for row in pmos for _, xd, m in row["placed"])
     nring = (snap(px0 - 0.6 - RING), nring_y0, snap(px1 + 0.6 + RING), nring_y1)
     tap_ring(cell, nring, "n")
+    tap_strip(cell, nring[0], ntap_y, nring[2], ntap_y + RING, "n", metal=False, inset=0.6)
     ym_ccp = RING + 1.5
     ym_ccn = snap(ym_ccp + CC_W + 2.2)
     x_max = snap(x_m0 + CC_W + 0.5 + 1.0 + RING)

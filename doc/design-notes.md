@@ -88,6 +88,25 @@ each network at n 0.5/0.15, p 1/0.35; a 40-cycle copy of `dcmean`
 (build-local, schematic, ff_cold) then read int1 -6 mV / -2 mV and int2
 +4 mV / -5 mV at the phase ends, and 13 mV at the first window's start.
 
+## Bounds
+
+**Per-step residuals of the loop (design review R10; rows mod_x1_step,
+mod_x2_step).** `dcmean` fits each step to the loop's equations and prints
+the largest residual in Vref. What a healthy loop leaves, at the plan's
+budgets, in Vref = 0.9 V:
+- x1: integrator leak from A0 >= 66 dB, (1 + Cs1/Cint1) |x1| / A0 <=
+  1.25 x 0.69 / 2000 = 4.3e-4; settling to 0.1 % of the largest step
+  (a1 x 1.5 = 0.375 Vref), 3.8e-4; OTA1 offset through Cs1 (about 1 mV on
+  the schematic), a1 x 1 mV / 0.9 V = 2.8e-4; charge injection at the
+  bottom-plate switches, taken as another 2.8e-4. Sum 1.4e-3: bound
+  1.5e-3. A constant residual e moves a corrected mean by e / a1, so the
+  bound keeps that share under 0.006, inside the 0.01 row.
+- x2: leak from A0 >= 50 dB, (1 + 0.75) x 0.53 / 316 = 2.9e-3; settling to
+  1 % of a step of up to 0.4 Vref, 4e-3; OTA2 offset (a few mV through a2),
+  1e-3. Sum 7.9e-3: bound 8e-3. x2 errors reach the mean only through the
+  first integrator's gain, so this bound guards the loop's shape, not the
+  mean.
+
 ## Benches and measurement code
 
 - `.param` values cannot be read in `.control` (`$&tstop` failed with "TSTOP
