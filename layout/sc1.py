@@ -25,6 +25,9 @@ FEED = 1.3  # metal4 top strip and feeders: 3 vias wide
 # narrow top strip: Magic counts metal4 over metal3 under the capm as wiring,
 # on top of the MIM model's own (3.5 fF a unit with a full plate)
 TOP_OFF, BOT_OFF = 1.35, 1.55  # strip and feeders from the column centre: top left, bottom right
+# Cs1 strips widened over their own plates: Cs1's wiring 1/4 of Cint1's (18.5 of 74 fF),
+# so a1 = 1/4 whatever the MIM corner; t less, its BPN plate edge fringes the next t strip
+TRIM = {"s": 0.55, "t": 0.35}
 
 # -- switch row
 NY, PY = 7.1, 13.2  # NMOS and PMOS diffusion bottoms
@@ -145,6 +148,8 @@ def _array(cell):
         xc = _xc(j)
         xt, xb = xc - TOP_OFF, xc + BOT_OFF
         rect(cell, "met4", xt - FEED / 2, yt[top] - 0.25, xt + FEED / 2, _yb(n) + CAP - 0.3)
+        if CORE[j - 1] in TRIM:  # over the units only, clear of the bottom feeder
+            rect(cell, "met4", xt, cb, xt + FEED / 2 + TRIM[CORE[j - 1]], _yb(n) + CAP - 0.3)
         cuts(cell, "via3", xb - FEED / 2 + 0.065, cb - 0.4, xb + FEED / 2 - 0.065, cb - 0.2, 0.2, 0.2)
         rect(cell, "met4", xb - FEED / 2, yt[bot] - 0.25, xb + FEED / 2, cb - 0.135)
         ends += [(top, xt), (bot, xb)]

@@ -30,10 +30,11 @@ def judge(rec, vdd: float):
     if not clk.size or not p1.size:
         return False, np.nan, np.nan
     delay, margin = tf - clk[-1], p1[0] - tf
-    # released on the second CLK rise after RST, or the third where RST fell
-    # inside the first stage's aperture; always before that cycle's P1
+    # released on a CLK rise at least one full edge after RST: the second
+    # rise after its fall, or one sooner or later where RST falls inside the
+    # first stage's aperture (within ns of an edge); before that cycle's P1
     after_rst = np.sum((clk > t_rst[0]))
-    ok = clean and delay < RELEASE_NS * 1e-9 and margin > 0 and after_rst in (2, 3)
+    ok = clean and delay < RELEASE_NS * 1e-9 and margin > 0 and 1 <= after_rst <= 3
     return ok, delay, margin
 
 

@@ -8,6 +8,7 @@ from cayds.post.dcmean import first_free_cycle, READ_BEFORE
 from cayds.records import InputError, read_wrdata, sample_at, edges
 
 CYCLES = 50           # decisions judged after the release
+RESOLVE = 1e-3        # V: the comparator's specified resolution (row comp_resolve)
 
 
 def main() -> int:
@@ -29,7 +30,10 @@ def main() -> int:
     ends = falls[first + 1:first + CYCLES + 1] - READ_BEFORE
     d = sample_at(t, rec["dv"], ends) > half
     x2 = sample_at(t, rec["x2"], ends)
-    print(f"sign_miss = {int(np.sum(d != (x2 > 0)))}")
+    # a decision on |x2| under the comparator's resolution may go either way
+    clear = np.abs(x2) >= RESOLVE
+    print(f"sign_miss = {int(np.sum((d != (x2 > 0)) & clear))}")
+    print(f"near_zero = {int(np.sum(~clear))}")
     print(f"x2_max = {np.max(np.abs(x2)):.4f}")
     return 0
 

@@ -1,0 +1,233 @@
+CAYDS design review table
+=========================
+
+One row for each finding of the design review of the plan (R1 to R12), of
+the review of the plan for the corners, mismatch, drawn core and model (S1
+to S6), of the second review cases (2.1, 2.2) and of the repairs asked for
+after the schematic modulator landed (C1 to C9). Figures come from the
+sign-off run of 24 December 2026 (``signoff run signoff/cayds.toml`` and
+``signoff run signoff/int1_core.toml``, RUNREF), with OTA1 and its
+switched-capacitor network simulated from their extracted layouts; "worst"
+is the worst of tt, ss_cold, ss_hot and ff_cold. Severity: high (a
+specification row or the loop fails), medium (a budget or a check is lost),
+low (a measurement or a bench is weaker than stated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 31 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - R1
+     - settling budgeted at tt only: at ss_hot GBW falls to about 4.2 MHz
+       and settling to about 380 ns against 350
+     - high
+     - budget at ss_hot: GBW >= 9 MHz at tt, beta GBW >= 3.5 MHz, slew
+       >= 6 V/us; target 280 ns at ss_hot on the schematic
+     - ``int1_step`` at every corner on the extraction (rows int1_settle,
+       int1_settle_target; int1_settle_core in the core configuration):
+       SETTLE_R1; ``ota1_ac`` gbw at tt GBW_R1
+   * - R2
+     - the pair's gate capacitance lowers beta to 0.54..0.67
+     - high
+     - pair 50..100 um^2 a device (55 um^2, four fingers a side); beta
+       from the real network
+     - ``ota1_ac`` beta, extracted: BETA_R2. The ``.noise`` flicker
+       integral is not a bench yet (pending: noise_bench)
+   * - R3
+     - switch resistance in series with Cs1 is a pole of the step
+     - medium
+     - R_DAC + R_top <= 8 kOhm at the ss corners
+     - ``switch_ron`` (row switch_ron_top) RON_R3 and ``dac`` (row dac_ron)
+       DAC_R3. The run with ideal against real switches is not built
+       (pending: ideal_switch_step)
+   * - R4
+     - the clock's latency eats phase 2
+     - medium
+     - settling timed from the rise of P2D; non-overlap 3..10 ns; CLK to
+       P2D <= 25 ns
+     - ``clkgen`` rows clk_nonoverlap_12/21, clk_early_late, clk_to_p2d:
+       CLK_R4; ``int1_step`` clk_to_p2d LAT_R4
+   * - R5
+     - standard transmission gates do not conduct at mid-rail at ss_cold
+     - high
+     - every switch an LVT transmission gate
+     - ``switch_ron`` at every corner RON_R3; ``dcmean`` and ``int1_step``
+       at ss_cold met
+   * - R6
+     - OTA headroom at ss_cold with standard devices
+     - high
+     - LVT pair and loads; headroom read as the gain at full swing
+     - ``ota1_op`` gain_swing_db (row ota1_swing_gain), extracted:
+       SWING_R6; device margins in the recorded schematic table of the
+       design notes
+   * - R7
+     - the SC CMFB has no DC state; the output common mode starts off
+     - high
+     - RSTI ties outputs and summing nodes to VCM and CMC to VBC; the CMFB
+       and CMC-reset switches made small (their channel charge moved the
+       output common mode by Q/Cc: +36 mV int1, +80 mV int2 at ff_cold)
+     - ``ota1_ac`` out_cm OUTCM_R7; ``dcmean`` rows mod_x1_cm_start,
+       mod_x2_cm_start, mod_x1_cm, mod_x2_cm (every phase end from the
+       first window on): CM_R7; ``startup`` x1/x2 at the release STCM_R7
+   * - R8
+     - reset leaves x2 at zero; both references on at once
+     - high
+     - RSTI at the start of a phase 1; comparator held, first decision
+       forced to D = 0; the DAC decodes D alone
+     - rows mod_both_on, mod_first_decision, comp_first_decision,
+       comp_both_high, dac_both_on: 0 at every corner; goal r8_kick
+       KICK_R8
+   * - R9
+     - a window needs N + 1 integrator states
+     - medium
+     - ``dcmean`` runs one cycle more; the window code takes N decisions
+       and N + 1 states
+     - pytest ``tests/test_mean.py``: means exact to 1e-12
+   * - R10
+     - C2b's bottom plate floated in phase 1
+     - high
+     - ``cayds_sc2`` owns P1D switches from BP2 to VCM
+     - ``int2_dac`` rows int2_dac_step, int2_dac_bp2: INT2_R10; ``dcmean``
+       rows mod_x1_step, mod_x2_step (per-step residuals, bounds derived in
+       the design notes, Bounds): STEP_R10; mod_sign 0 at every corner.
+       mod_ideal_p05 stays a listed miss (IDEAL_R10): it compares orbits
+       (pending, with the analysis)
+   * - R11
+     - OTA1's load changes by phase; slew follows GBW
+     - medium
+     - ``ota1_ac`` judges the lower margin of phase 1 and phase 2; pair
+       gm/ID <= 16
+     - ``ota1_ac`` pm_deg, extracted: PM_R11; ``ota1_op`` slew from a step
+       SLEW_R11
+   * - R12
+     - the OTA rows must be judged on the extracted OTA with its network
+     - high
+     - both leaves carry layout keys in ``signoff/cayds.toml``
+     - ``ota1_ac``, ``int1_step`` and ``dcmean`` ran on the extractions in
+       RUNREF; ``ota1_ac`` pm at ff_cold: schematic SCHPM_R12, extracted
+       PM_FF_R12
+   * - S1
+     - a two-flip-flop reset moves RSTI a cycle later; a run with no step
+       would pass as settled
+     - high
+     - benches release RST at 0.75 cycle; post scripts place the windows
+       from RSTI's own fall; the step held to 0.400 V +- 1 %
+     - row int1_step_size: STEPV_S1; ``dcmean`` first_cycle 2 at every
+       corner
+   * - S2
+     - the assembly's LVS cannot pass with ideal wire capacitors in
+       ``cayds_int1``
+     - high
+     - the leaves join by abutment; ``cayds_int1`` holds only its two
+       leaves; the estimates moved to ``benches/int1_wires.inc``
+     - ``signoff run signoff/int1_core.toml``: LVS passed (216 devices,
+       20 ports); the assembly adds -0.1 fF a net beyond its leaves
+       (``layout/capsum.py``)
+   * - S3
+     - benches that read device internals are void on a flat extraction
+     - medium
+     - signed rows read ports, named nets and transients; device figures
+       kept as a recorded schematic table
+     - ``ota1_op`` (slew from a step, gain at full swing, supply current)
+       and ``ota1_cm`` (overshoot of Y) passed on the extraction
+   * - S4
+     - one n-well for OTA1's PMOS contradicts MRP, MRN and MQ's bulks
+     - high
+     - three n-wells of their own on A1P, A1N and R
+     - LVS of ``cayds_ota1`` passed (core configuration)
+   * - S5
+     - OTA1 as first built misses its 4.5 mV offset budget by the kit's
+       matching constants (5.0 mV)
+     - medium
+     - loads re-sized (now 6/5, 8 units a side); estimate by the constants
+       3.97 mV
+     - row ota1_offset, 30 samples at tt: OFFSET_S5
+   * - S6
+     - the model's OTA thermal noise must be folded through
+       (pi/2) beta GBW
+     - low
+     - taken into the model's plan
+     - not built (the model and decimator stage)
+   * - 2.1
+     - first decision forced in the DAC but not in D
+     - high
+     - the comparator owns the force; the DAC follows D
+     - rows comp_first_decision, mod_first_decision: 0
+   * - 2.2
+     - opening the loop at SUMP/SUMN flatters the margin
+     - medium
+     - Tian's double injection with the loop closed
+     - ``ota1_ac`` as in R11
+   * - C1
+     - benches drove the modulator and integrators from ideal sources
+     - medium
+     - inputs through 1 kOhm, references and VCM 100 Ohm, CLK and RST
+       1 ns edges through 100 Ohm, D into 20 fF
+     - ``dcmean``, ``dcmean_kick``, ``int1_step``, ``int2_dac``,
+       ``startup`` as in RUNREF
+   * - C2
+     - int2's output common mode moved by up to 130 mV within each cycle
+       at ff_cold; both integrators missed R7 at the first window's start
+     - high
+     - see R7: the CMFB switches' channel charge; small switches
+     - rows mod_x1_cm, mod_x2_cm, mod_x1_cm_start, mod_x2_cm_start: CM_R7
+   * - C3
+     - mod_ideal_p05 compares orbits
+     - low
+     - kept as a listed miss with its analysis; R10 covered by the
+       per-step residual rows
+     - STEP_R10
+   * - C4
+     - no rows for OTA1's inner common-mode loop and OTA2's loop
+     - high
+     - ``ota1_cm`` (overshoot of Y after a common-mode step, <= 20 %);
+       ``ota2_ac`` by Tian's method in both phases with its real network
+       (>= 55 deg; locked ota2_pm >= 45)
+     - ``ota1_cm`` OVS_C4; ``ota2_ac`` PM2_C4
+   * - C5
+     - no start-up check
+     - high
+     - ``startup``: VDD ramped in 10 us, RST released at 20 us
+     - rows startup_ib1, startup_ib2, startup_x1_cm, startup_x2_cm,
+       startup_sign: START_C5
+   * - C6
+     - one flip-flop could leave RSTI metastable
+     - medium
+     - two flip-flops, set at once, released on a CLK rise
+     - ``clkgen_rst`` (31 RST releases in 100 ps steps across a CLK rise,
+       row clk_rst_sweep): RST_C6
+   * - C7
+     - documents in two folders; test inputs in ``tests/data``
+     - low
+     - one ``doc/`` folder; ``tests/cases/`` and ``tests/faults/``
+     - this table
+   * - C8
+     - ``make run`` stopped at the first missed row and said nothing for
+       nine minutes
+     - medium
+     - every bench runs, each announced with its time; misses printed;
+       only a bench that cannot run fails
+     - ``make run`` (README)
+   * - C9
+     - long headers; logic gates written three times; loop margins in
+       two benches
+     - low
+     - one file a gate (``cayds_inv``, ``cayds_nor2``, ``cayds_nand2``,
+       ``cayds_nand3``); ``ota1_op`` keeps no margins
+     - the cells and benches
+   * - X1
+     - OTA1's gain fell to 65.1 dB at ff, 85 C, 1.62 V (a crossing of the
+       ranges)
+     - high
+     - loads 6/5, M6 unit 8/1.25 (design notes)
+     - rows ota1_a0_ff_hot, ota1_swing_gain_ff_hot: XGAIN_X1; the
+       crossing table in ``doc/crossings.md``
+   * - X2
+     - the drawn network's parasitics put Cs1/Cint1 0.57 % low
+     - medium
+     - RATIO_FIX
+     - row mod_x1_step; ``int1_step`` step_v STEPV_S1

@@ -27,6 +27,7 @@ missing, empty, garbled, non-finite, ragged or of unequal corners raises
 | module | function | what |
 |---|---|---|
 | records | `read_record`, `write_record`, `read_wrdata` | the formats above |
+| records | `read_wrdata_runs(path, names, corner)` | one Record a run of a file filled with `set appendwrite` |
 | records | `same_corner(*recs)`, `merge(*recs)` | refuse unequal corners, in any order |
 | records | `sample_at(t, y, times)`, `edges(t, y, level, rising)` | waveform reading |
 | mean | `corrected_mean(d, x1, cint_over_cs, vref)` | u = mean(v) + (Cint1/Cs1)(x1[N] - x1[0])/(N Vref), N + 1 states |

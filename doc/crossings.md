@@ -117,3 +117,27 @@ met at every crossing. No bench failed to run and no ngspice run was voided.
   59.7 dB (64.4 ss_passive_low, 70.2 ff_passive_high); int2_dac.x2_cm_mv =
   30.4, 45.3, 62.2 mV at the three corners (x2's common mode less VCM at the
   last sample; cf. the pending mod_x2_cm_start).
+
+## After the mend of OTA1
+
+OTA1 was mended for the miss at ff_hot_lowv (loads 6/5, M6 unit 8/1.25,
+MCY/MCX 4 units, MCT 2 units; design notes, OTAs and bias), and `ota1_op`
+now turns its DC-path inductors into wires before its step. The three OTA1
+benches ran again on the schematic at the three crossing corners, 24
+December 2026, with
+
+    signoff sim signoff/crossings.toml BENCH --corner ff_hot_lowv,ss_passive_low,ff_passive_high -j 3 --out build/h5b/BENCH
+
+| row | limit | worst | at | range over the three corners |
+|---|---|---|---|---|
+| cross_ota1_gain, ota1_a0 | >= 66 dB, >= 68 dB | 73.81 dB | ff_hot_lowv | 73.81 .. 77.24 |
+| cross_ota1_pm, ota1_pm_budget | >= 55 deg, >= 60 deg | 67.55 deg | ff_hot_lowv | 67.55 .. 72.96 |
+| ota1_out_cm | 0.88 .. 0.92 V | 0.8935 V | ff_hot_lowv | 0.8935 .. 0.8942 |
+| ota1_current | <= 60 uA | 57.42 uA | ff_passive_high | 54.68 .. 57.42 |
+| ota1_slew | >= 6 V/us | 13.93 V/us | ff_passive_high | 13.93 .. 15.70 |
+| ota1_swing_gain | >= 68 dB | 70.93 dB | ff_hot_lowv | 70.93 .. 76.96 |
+| ota1_cm_overshoot | <= 20 % | 9.31 % | ff_hot_lowv | 5.11 .. 9.31 |
+
+All met. The crossing is kept in `signoff/cayds.toml` as the rows
+ota1_a0_ff_hot and ota1_swing_gain_ff_hot (ff_cold with temp 85 C and
+1.62 V), which CI runs on the extracted OTA.

@@ -107,8 +107,30 @@ budgets, in Vref = 0.9 V:
   first integrator's gain, so this bound guards the loop's shape, not the
   mean.
 
+**A decision against 194 mV at ss_cold, once.** Symptom: `dcmean` at
+ss_cold (schematic, 24 December 2026, before OTA1's mend for ff 85 C) held
+D = 0 at cycle 250 with x2 = +0.194 V (sign_miss 1). A rerun to cycle 252 that saved
+the comparator's nodes repeated it: the hold latch set at the rise of P1
+(HOLD to 1.6 V within 0.5 ns) with its clear input RN high and RP low, so
+the StrongARM never evaluated. RSTI and RSTB were not saved; a third run
+that saved them came after OTA1 had changed, its trajectory differed, and
+cycles 249..251 showed no such event. Cause: not found. The sign-off run that followed (`signoff run signoff/cayds.toml`, 24
+December 2026) read sign_miss 0 at all four corners. Open: the row mod_sign
+stays; a bench that drives the comparator's hold latch with P1 and RSTI
+edges at ss_cold is the next step if it returns.
+
 ## Benches and measurement code
 
+- `clkgen_rst` first required RSTI to fall on exactly the second CLK rise
+  after RST. At ff_cold an RST fall 1.3 ns after a CLK rise was still taken
+  by the first stage (its local clock lags CLK), so RSTI fell one cycle
+  sooner, clean and at a phase-1 start. The check now asks for a clean
+  release at a phase-1 start one to three rises after RST, which is what a
+  synchroniser promises for an edge inside its aperture.
+- `startup` first counted decisions against the sign of x2 whatever x2 was:
+  at ss_cold two decisions on x2 = -0.33 and -0.95 mV (u = 0 idles near zero)
+  counted. Decisions on |x2| under the comparator's specified 1 mV resolution
+  are now counted apart (near_zero).
 - `.param` values cannot be read in `.control` (`$&tstop` failed with "TSTOP
   is invalid"); `.tran` takes `{tstop}` as a dot-card, and other parameters
   reach `.control` as constant node voltages (`VPTB ptb 0 {tbeg}`).
@@ -181,3 +203,43 @@ budgets, in Vref = 0.9 V:
   depending on line order; 10 nF and Gear integration. A 2 V, 1 ns step kicked
   the output 1 V the wrong way (40 uA fed forward through Rz and Cc); the
   bench uses the plan's 0.4 V step with a 4 ns edge.
+- OTA1's gain at ff, 85 C, 1.62 V (a crossing of the ranges, `signoff/crossings.toml`,
+  24 December 2026) read 65.1 dB, and 60.0 dB at full swing. Cause: the loads'
+  Vsd is M6's Vsg, only 0.39..0.41 V there, against a load vdsat of 0.35 V
+  once the loads had gone to 1.5/6 for offset (review S5). Fix: loads 6/5
+  (vdsat 0.18 V), M6's unit 8/1.25 (wider loads alone left 67.2 dB at full
+  swing: M6 near triode at 0.33 V Vsd), MCY/MCX 4 units and MCT 2 units to
+  keep the inner loop's pole at Y (6/6 loads gave 17..23 % overshoot of Y).
+  The crossing is kept as the rows ota1_a0_ff_hot and ota1_swing_gain_ff_hot.
+- The schematic read 1.8 dB more gain than the extraction at tt: the pair is
+  drawn as four 2.75 um fingers a side, whose output conductance is higher
+  than one 11 um device's. Fix: the schematic pair written as its fingers.
+- Extracted GBW at tt 8.83 MHz (floor 9): about 42 fF between OUT and Z
+  beside Cc, and wiring at A1. Fix: Cc 21.5 um square (9.21 MHz extracted).
+- Benches: 1 GH DC-path inductors stalled transients ("timestep too small")
+  under signoff's ngspice settings in `ota1_cm`, `ota1_op` and a combined
+  `ota2_ac`; `ota1_cm` uses 1 GOhm, `ota1_op` turns its inductors into wires
+  before the step, and OTA2's step has its own bench (`ota2_step`). 1 TOhm
+  paths gave a false operating point (1e-12 S is no more than gmin). With the
+  comparator clocked in `ota2_ac`'s phase-1 copy the operating point sat at
+  the latch's balance point: the comparator is held in reset there.
+
+## Drawn core
+
+- Magic counts the metal4 over metal3 under a MIM's capm as wiring: a full
+  metal4 top plate read 138 fF from SUMP to OUTP across Cint1 (3.5 fF a
+  unit). The top plates are 1.3 um metal4 strips with three via columns:
+  73 fF.
+- `devices.cuts()` centred cuts off the 5 nm grid and drew 0.165/0.175 um
+  cuts (licon.1..3 in both DRC decks): it now snaps the centre first.
+- The two leaves' tap rings stopped li and metal1 0.04 um short of the
+  abutting edge (li.3, met1.2 at the joint): the rings are drawn flush there.
+- Widening OTA1's load rows put p-diffusion more than 15 um from an n-tap
+  (Magic LU.3): an n-tap strip between the load rows.
+- The pair's dummies sit on their own diffusion tied to VSS: ABBA puts drains
+  at the row ends, where a shared-diffusion dummy would be a real device on
+  A1P/A1N.
+- signoff wants the assembly's switch subcircuit with cayds_sc1's schematic
+  (a list of two files) and not as a listed cell in the core configuration:
+  listed without a layout, the settle row fails for a cell with no layout.
+
