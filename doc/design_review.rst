@@ -6,7 +6,7 @@ the review of the plan for the corners, mismatch, drawn core and model (S1
 to S6), of the second review cases (2.1, 2.2) and of the repairs asked for
 after the schematic modulator landed (C1 to C9). Figures come from the
 sign-off run of 24 December 2026 (``signoff run signoff/cayds.toml`` and
-``signoff run signoff/int1_core.toml``, RUNREF), with OTA1 and its
+``signoff run signoff/int1_core.toml``, at commit 5ebb6b5, 02:18 to 02:41 UTC), with OTA1 and its
 switched-capacitor network simulated from their extracted layouts; "worst"
 is the worst of tt, ss_cold, ss_hot and ff_cold. Severity: high (a
 specification row or the loop fails), medium (a budget or a check is lost),
@@ -29,20 +29,20 @@ low (a measurement or a bench is weaker than stated).
        >= 6 V/us; target 280 ns at ss_hot on the schematic
      - ``int1_step`` at every corner on the extraction (rows int1_settle,
        int1_settle_target; int1_settle_core in the core configuration):
-       SETTLE_R1; ``ota1_ac`` gbw at tt GBW_R1
+       worst 207.9 ns (ss_cold), 149.5 ns at ss_hot (target 280); ``ota1_ac`` gbw at tt 9.21 MHz, beta 0.651; at ss_hot 7.36 MHz x 0.665 = 4.9 MHz
    * - R2
      - the pair's gate capacitance lowers beta to 0.54..0.67
      - high
      - pair 50..100 um^2 a device (55 um^2, four fingers a side); beta
        from the real network
-     - ``ota1_ac`` beta, extracted: BETA_R2. The ``.noise`` flicker
+     - ``ota1_ac`` beta, extracted: 0.623..0.685. The ``.noise`` flicker
        integral is not a bench yet (pending: noise_bench)
    * - R3
      - switch resistance in series with Cs1 is a pole of the step
      - medium
      - R_DAC + R_top <= 8 kOhm at the ss corners
-     - ``switch_ron`` (row switch_ron_top) RON_R3 and ``dac`` (row dac_ron)
-       DAC_R3. The run with ideal against real switches is not built
+     - ``switch_ron`` (row switch_ron_top) 3.41 kOhm worst (ss_cold) and ``dac`` (row dac_ron)
+       0.87 kOhm worst (ss_hot). The run with ideal against real switches is not built
        (pending: ideal_switch_step)
    * - R4
      - the clock's latency eats phase 2
@@ -50,19 +50,19 @@ low (a measurement or a bench is weaker than stated).
      - settling timed from the rise of P2D; non-overlap 3..10 ns; CLK to
        P2D <= 25 ns
      - ``clkgen`` rows clk_nonoverlap_12/21, clk_early_late, clk_to_p2d:
-       CLK_R4; ``int1_step`` clk_to_p2d LAT_R4
+       non-overlap 3.23 ns (ff_cold) .. 9.45 ns (ss_cold), early-late >= 1.67 ns, CLK to P2D 22.1 ns (ss_cold); ``int1_step`` clk_to_p2d 21.5 ns (ss_cold)
    * - R5
      - standard transmission gates do not conduct at mid-rail at ss_cold
      - high
      - every switch an LVT transmission gate
-     - ``switch_ron`` at every corner RON_R3; ``dcmean`` and ``int1_step``
+     - ``switch_ron`` at every corner 3.41 kOhm worst (ss_cold); ``dcmean`` and ``int1_step``
        at ss_cold met
    * - R6
      - OTA headroom at ss_cold with standard devices
      - high
      - LVT pair and loads; headroom read as the gain at full swing
      - ``ota1_op`` gain_swing_db (row ota1_swing_gain), extracted:
-       SWING_R6; device margins in the recorded schematic table of the
+       74.0 dB worst (ss_hot); 70.9 dB at ff, 85 C, 1.62 V; device margins in the recorded schematic table of the
        design notes
    * - R7
      - the SC CMFB has no DC state; the output common mode starts off
@@ -70,9 +70,9 @@ low (a measurement or a bench is weaker than stated).
      - RSTI ties outputs and summing nodes to VCM and CMC to VBC; the CMFB
        and CMC-reset switches made small (their channel charge moved the
        output common mode by Q/Cc: +36 mV int1, +80 mV int2 at ff_cold)
-     - ``ota1_ac`` out_cm OUTCM_R7; ``dcmean`` rows mod_x1_cm_start,
+     - ``ota1_ac`` out_cm 0.8938..0.8972 V; ``dcmean`` rows mod_x1_cm_start,
        mod_x2_cm_start, mod_x1_cm, mod_x2_cm (every phase end from the
-       first window on): CM_R7; ``startup`` x1/x2 at the release STCM_R7
+       first window on): start -10.1 mV (x1, ff_cold) and -11.5 mV (x2, ss_hot); every phase end within 15.9 mV (x1) and 11.5 mV (x2); ``startup`` x1/x2 at the release STstart -10.1 mV (x1, ff_cold) and -11.5 mV (x2, ss_hot); every phase end within 15.9 mV (x1) and 11.5 mV (x2)
    * - R8
      - reset leaves x2 at zero; both references on at once
      - high
@@ -80,43 +80,43 @@ low (a measurement or a bench is weaker than stated).
        forced to D = 0; the DAC decodes D alone
      - rows mod_both_on, mod_first_decision, comp_first_decision,
        comp_both_high, dac_both_on: 0 at every corner; goal r8_kick
-       KICK_R8
+       1.6e-5 (bound 0.001)
    * - R9
      - a window needs N + 1 integrator states
      - medium
      - ``dcmean`` runs one cycle more; the window code takes N decisions
        and N + 1 states
-     - pytest ``tests/test_mean.py``: means exact to 1e-12
+     - pytest (the case of a bitstream with known mean and states): means exact to 1e-12
    * - R10
      - C2b's bottom plate floated in phase 1
      - high
      - ``cayds_sc2`` owns P1D switches from BP2 to VCM
-     - ``int2_dac`` rows int2_dac_step, int2_dac_bp2: INT2_R10; ``dcmean``
+     - ``int2_dac`` rows int2_dac_step, int2_dac_bp2: step error 0.61 mV worst, BP2 at VCM within 1e-5 mV; ``dcmean``
        rows mod_x1_step, mod_x2_step (per-step residuals, bounds derived in
-       the design notes, Bounds): STEP_R10; mod_sign 0 at every corner.
-       mod_ideal_p05 stays a listed miss (IDEAL_R10): it compares orbits
+       the design notes, Bounds): x1 1.8e-4..3.4e-4 Vref (bound 1.5e-3), x2 2.0e-4..3.9e-4 Vref (bound 8e-3); mod_sign 0 at every corner.
+       mod_ideal_p05 stays a listed miss (18..25 of 100): it compares orbits
        (pending, with the analysis)
    * - R11
      - OTA1's load changes by phase; slew follows GBW
      - medium
      - ``ota1_ac`` judges the lower margin of phase 1 and phase 2; pair
        gm/ID <= 16
-     - ``ota1_ac`` pm_deg, extracted: PM_R11; ``ota1_op`` slew from a step
-       SLEW_R11
+     - ``ota1_ac`` pm_deg, extracted: 62.4 deg worst (ff_cold, phase 1), 66.6 deg at tt; ``ota1_op`` slew from a step
+       11.8 V/us worst (ss_hot)
    * - R12
      - the OTA rows must be judged on the extracted OTA with its network
      - high
      - both leaves carry layout keys in ``signoff/cayds.toml``
-     - ``ota1_ac``, ``int1_step`` and ``dcmean`` ran on the extractions in
-       RUNREF; ``ota1_ac`` pm at ff_cold: schematic SCHPM_R12, extracted
-       PM_FF_R12
+     - ``ota1_ac``, ``int1_step`` and ``dcmean`` ran on the extractions in the
+       sign-off run; ``ota1_ac`` pm at ff_cold: schematic 68.3 deg (``signoff sim signoff/cayds.toml ota1_ac --schematic``, 24 December 2026, before the ratio trim), extracted
+       62.4 deg
    * - S1
      - a two-flip-flop reset moves RSTI a cycle later; a run with no step
        would pass as settled
      - high
      - benches release RST at 0.75 cycle; post scripts place the windows
        from RSTI's own fall; the step held to 0.400 V +- 1 %
-     - row int1_step_size: STEPV_S1; ``dcmean`` first_cycle 2 at every
+     - row int1_step_size: 0.39945..0.39957 V; ``dcmean`` first_cycle 2 at every
        corner
    * - S2
      - the assembly's LVS cannot pass with ideal wire capacitors in
@@ -145,7 +145,7 @@ low (a measurement or a bench is weaker than stated).
      - medium
      - loads re-sized (now 6/5, 8 units a side); estimate by the constants
        3.97 mV
-     - row ota1_offset, 30 samples at tt: OFFSET_S5
+     - row ota1_offset, 30 samples at tt: 4.41 mV (3 sigma about the mean; budget 4.5)
    * - S6
      - the model's OTA thermal noise must be folded through
        (pi/2) beta GBW
@@ -168,38 +168,38 @@ low (a measurement or a bench is weaker than stated).
      - inputs through 1 kOhm, references and VCM 100 Ohm, CLK and RST
        1 ns edges through 100 Ohm, D into 20 fF
      - ``dcmean``, ``dcmean_kick``, ``int1_step``, ``int2_dac``,
-       ``startup`` as in RUNREF
+       ``startup`` as in at commit 5ebb6b5, 02:18 to 02:41 UTC
    * - C2
      - int2's output common mode moved by up to 130 mV within each cycle
        at ff_cold; both integrators missed R7 at the first window's start
      - high
      - see R7: the CMFB switches' channel charge; small switches
-     - rows mod_x1_cm, mod_x2_cm, mod_x1_cm_start, mod_x2_cm_start: CM_R7
+     - rows mod_x1_cm, mod_x2_cm, mod_x1_cm_start, mod_x2_cm_start: start -10.1 mV (x1, ff_cold) and -11.5 mV (x2, ss_hot); every phase end within 15.9 mV (x1) and 11.5 mV (x2)
    * - C3
      - mod_ideal_p05 compares orbits
      - low
      - kept as a listed miss with its analysis; R10 covered by the
        per-step residual rows
-     - STEP_R10
+     - x1 1.8e-4..3.4e-4 Vref (bound 1.5e-3), x2 2.0e-4..3.9e-4 Vref (bound 8e-3)
    * - C4
      - no rows for OTA1's inner common-mode loop and OTA2's loop
      - high
      - ``ota1_cm`` (overshoot of Y after a common-mode step, <= 20 %);
        ``ota2_ac`` by Tian's method in both phases with its real network
        (>= 55 deg; locked ota2_pm >= 45)
-     - ``ota1_cm`` OVS_C4; ``ota2_ac`` PM2_C4
+     - ``ota1_cm`` 2.1 % worst (ff_cold, extracted); ``ota2_ac`` 79.4 deg worst (ff_cold)
    * - C5
      - no start-up check
      - high
      - ``startup``: VDD ramped in 10 us, RST released at 20 us
      - rows startup_ib1, startup_ib2, startup_x1_cm, startup_x2_cm,
-       startup_sign: START_C5
+       startup_sign: IB1 10.04..10.29 uA, IB2 5.02..5.15 uA, x1 and x2 within 1.8 mV of VCM at the release, no decision against the sign of x2 where x2 exceeds 1 mV in size
    * - C6
      - one flip-flop could leave RSTI metastable
      - medium
      - two flip-flops, set at once, released on a CLK rise
      - ``clkgen_rst`` (31 RST releases in 100 ps steps across a CLK rise,
-       row clk_rst_sweep): RST_C6
+       row clk_rst_sweep): 0 bad releases at every corner; RSTI falls 0.48..1.12 ns after the CLK rise, 5.7 ns or more before P1
    * - C7
      - documents in two folders; test inputs in ``tests/data``
      - low
@@ -224,10 +224,10 @@ low (a measurement or a bench is weaker than stated).
        ranges)
      - high
      - loads 6/5, M6 unit 8/1.25 (design notes)
-     - rows ota1_a0_ff_hot, ota1_swing_gain_ff_hot: XGAIN_X1; the
-       crossing table in ``doc/crossings.md``
+     - rows ota1_a0_ff_hot, ota1_swing_gain_ff_hot: 73.8 dB and 70.9 dB (extracted); the
+       CAYDS crossing-corner table
    * - X2
      - the drawn network's parasitics put Cs1/Cint1 0.57 % low
      - medium
-     - RATIO_FIX
-     - row mod_x1_step; ``int1_step`` step_v STEPV_S1
+     - the metal4 top-plate strips over the Cs1 units widened (0.55 um P side, 0.35 um N side, whose wiring already coupled 1.3 fF more): extracted ratio 0.25001 / 0.25002
+     - row mod_x1_step; ``int1_step`` step_v 0.39945..0.39957 V

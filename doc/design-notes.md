@@ -224,6 +224,21 @@ edges at ss_cold is the next step if it returns.
   comparator clocked in `ota2_ac`'s phase-1 copy the operating point sat at
   the latch's balance point: the comparator is held in reset there.
 
+**OTA1's device table (schematic only; design review S3).** Device probes do
+not survive the flat extraction, so these stay a recorded table, not rows:
+`signoff sim signoff/crossings.toml ota1_dev --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff 85 C 1.62 V |
+|---|---|---|---|---|---|
+| smallest Vds - Vdsat, mV | 147.7 | 138.2 | 129.0 | 165.1 | 163.9 |
+| pair gm/ID (<= 16, R11) | 12.8 | 15.6 | 11.5 | 15.2 | 11.5 |
+| gm3/gm1 | 0.82 | 0.86 | 0.86 | 0.78 | 0.79 |
+| load Vsd / Vdsat, V | 0.566 / 0.146 | 0.764 / 0.109 | 0.553 / 0.157 | 0.597 / 0.131 | 0.390 / 0.176 |
+| pair Cgg a side, fF | 277.5 | 285.5 | 272.7 | 285.1 | 271.9 |
+| gm6, uS | 158.8 | 190.0 | 145.1 | 184.7 | 140.5 |
+| Rz gm6 | 1.52 | 3.26 | 1.66 | 1.44 | 1.41 |
+
 ## Drawn core
 
 - Magic counts the metal4 over metal3 under a MIM's capm as wiring: a full
