@@ -9,7 +9,7 @@ PYTHON ?= python3
 CONFIG := signoff/cayds.toml
 CORE := signoff/int1_core.toml
 # bench:minutes at tt on one core, rounded up from runs of 24 December 2026
-BENCHES_TT := dcmean:10 ota1_ac:1 int1_step:2 int2_dac:1 switch_ron:1 bias:1 ota1_op:1 \
+BENCHES_TT := dcmean:10 ota1_ac:1 int1_step:2 int1_switch:1 int2_dac:1 switch_ron:1 bias:1 ota1_op:1 \
   ota1_cm:1 ota2_ac:1 ota2_step:1 comp:1 clkgen:1 clkgen_rst:3 dac:1 startup:3
 
 .PHONY: setup run layout png test pytest signoff pending tables clean

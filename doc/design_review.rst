@@ -42,8 +42,10 @@ low (a measurement or a bench is weaker than stated).
      - medium
      - R_DAC + R_top <= 8 kOhm at the ss corners
      - ``switch_ron`` (row switch_ron_top) 3.41 kOhm worst (ss_cold) and ``dac`` (row dac_ron)
-       0.87 kOhm worst (ss_hot). The run with ideal against real switches is not built
-       (pending: ideal_switch_step)
+       0.87 kOhm worst (ss_hot); ``int1_switch`` (row int1_switch_share):
+       settling with real against ideal switches differs by 1.8..7.1 ns
+       (``signoff sim signoff/cayds.toml int1_switch``, 24 December 2026;
+       a network copy of bench capacitors, OTA1 extracted)
    * - R4
      - the clock's latency eats phase 2
      - medium

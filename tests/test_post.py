@@ -64,3 +64,16 @@ def test_judge_refuses_a_glitch_and_an_asynchronous_release():
     assert not judge(rec(step_down(2.4e-6), clk, p1, rsti), 1.8)[0]
     # released with no CLK rise after RST fell
     assert not judge(rec(step_down(3.2e-6), clk, p1, step_down(3.3e-6)), 1.8)[0]
+
+
+def test_step_settling_of_a_known_exponential():
+    """x1 held at 0 until t0, then 0.4 (1 - exp(-(t - t0)/tau)): settles into
+    +-0.4 mV after tau ln(1000), into 10 % after tau ln(10)."""
+    from cayds.post.int1_step import step_settling
+    t = np.arange(0, 3e-6, 0.1e-9)
+    t0, tau = 0.5e-6, 40e-9
+    x1 = np.where(t < t0, 0.0, 0.4 * (1 - np.exp(-(t - t0) / tau)))
+    step, settle, slew = step_settling(t, x1, t0 - 5e-9, t0, 2.9e-6)
+    assert step == pytest.approx(0.4, abs=1e-9)
+    assert settle == pytest.approx(tau * np.log(1000), rel=1e-3)
+    assert slew == pytest.approx(tau * np.log(10), rel=1e-3)

@@ -12,6 +12,17 @@ FINAL_SPAN = 20e-9    # s: the final value is x1 averaged over this before P2 fa
 
 
 
+def step_settling(t, x1, t_lead, t0, t_end):
+    """Step of x1 from its value at t_lead (the end of phase 1, before P2 joins
+    Cs1 to the summing node), and its times from t0 into +-TOL and into +-10 %
+    of the step, judged in phase 2 alone (what P2's fall does is no settling)."""
+    final = final_value(t, x1, t_end - 1e-9, FINAL_SPAN)
+    step = final - sample_at(t, x1, [t_lead])[0]
+    keep = t <= t_end - 1e-9
+    return (step, settle_time(t[keep], x1[keep], t0, final, TOL),
+            settle_time(t[keep], x1[keep], t0, final, 0.1 * abs(step)))
+
+
 def main() -> int:
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
@@ -31,19 +42,11 @@ def main() -> int:
     released = edges(t, rec["rstiv"], half, rising=False)
     if released.size != 1 or released[0] > t0:
         raise InputError(f"{rec.source}: RSTI does not fall once before the stretched phase 2")
-    final = final_value(t, x1, t_end - 1e-9, FINAL_SPAN)
     clk_falls = edges(t, rec["clkv"], half, rising=False)
     lead = clk_falls[clk_falls < t0]
     if lead.size == 0:
         raise InputError(f"{rec.source}: no CLK fall before the measured P2D rise")
-    # x1 held at the end of phase 1 (the CLK fall), before P2 joins Cs1 to the
-    # summing node a few ns ahead of P2D
-    before = sample_at(t, x1, [lead[-1]])[0]
-    step = final - before
-    # judge the phase 2 alone: what P2's fall does to x1 afterwards is not settling
-    keep = t <= t_end - 1e-9
-    settle = settle_time(t[keep], x1[keep], t0, final, TOL)
-    slew = settle_time(t[keep], x1[keep], t0, final, 0.1 * abs(step))
+    step, settle, slew = step_settling(t, x1, lead[-1], t0, t_end)
     print(f"settle_ns = {settle * 1e9:.2f}")
     print(f"step_v = {step:.5f}")
     print(f"slew_ns = {slew * 1e9:.2f}")

@@ -58,7 +58,10 @@ mismatch samples within 0.0038 of the input (bound 0.01); the integrators'
 output common mode within 15.9 mV of VCM at the end of every phase from the
 first window on; start-up with bias currents 10.04..10.29 and 5.02..5.15 uA
 at 15 us and no decision against x2 over 50 cycles; RSTI clean at 31 reset
-releases across a CLK rise at every corner. Each review finding has its run and figure in the CAYDS design
+releases across a CLK rise at every corner; int1's settling with real
+against ideal switches within 7.1 ns (row int1_switch_share, from a run of
+`signoff sim signoff/cayds.toml int1_switch` at the four corners, added
+after that sign-off run). Each review finding has its run and figure in the CAYDS design
 review table; the crossing corners run once outside CI are in the CAYDS
 crossing-corner table.
 
@@ -69,7 +72,11 @@ signoff/int1_core.toml`, SIGNOFF PASS). Extracted wiring on the assembly's
 joining nets, from `python3 layout/capsum.py`: SUMP 154.6 fF, OUTP 264.5 fF,
 CMC 75.0 fF, VBC 71.0 fF; the abutment itself adds -0.1 fF a net.
 
-CI_TIME
+Run time: `.ci/run` from a clean clone (empty HOME, this 8-core machine,
+24 December 2026, commit before this table) took 28 minutes: `dcmean` (303
+cycles of the whole modulator, Gear) takes about 10 minutes a corner on one
+thread and runs at the four corners, three mismatch samples and once more
+for `dcmean_kick`; the drawn core's configuration takes under a minute.
 
 ## What you need
 

@@ -107,17 +107,18 @@ budgets, in Vref = 0.9 V:
   first integrator's gain, so this bound guards the loop's shape, not the
   mean.
 
-**A decision against 194 mV at ss_cold, once.** Symptom: `dcmean` at
-ss_cold (schematic, 24 December 2026, before OTA1's mend for ff 85 C) held
-D = 0 at cycle 250 with x2 = +0.194 V (sign_miss 1). A rerun to cycle 252 that saved
-the comparator's nodes repeated it: the hold latch set at the rise of P1
-(HOLD to 1.6 V within 0.5 ns) with its clear input RN high and RP low, so
-the StrongARM never evaluated. RSTI and RSTB were not saved; a third run
-that saved them came after OTA1 had changed, its trajectory differed, and
-cycles 249..251 showed no such event. Cause: not found. The sign-off run that followed (`signoff run signoff/cayds.toml`, 24
-December 2026) read sign_miss 0 at all four corners. Open: the row mod_sign
-stays; a bench that drives the comparator's hold latch with P1 and RSTI
-edges at ss_cold is the next step if it returns.
+**A decision against 194 mV at ss_cold, once, and it was numerical.**
+Symptom: `dcmean` at ss_cold (schematic, 24 December 2026, with OTA1 as it
+was before its mend for ff 85 C) held D = 0 at cycle 250 with x2 =
++0.194 V; the comparator's hold latch set at the rise of P1 with RSTI low,
+so the StrongARM never evaluated. Cause: one accepted 0.41 ns Gear step
+whose end point was the latch's other stable state; no input of the latch
+moved first (RSTI within 3.4 mV of ground, the clock generator's flip-flops
+quiet, VDD ideal). The same window with the step capped at 20 ps, or the
+whole run at reltol 1e-4, or the comparator alone fed the saved port
+waveforms, all decided D = 1, with HOLD disturbed by at most 9 mV at the rise
+of P1. Fix: none in the circuit. The row mod_sign catches such an event;
+the sign-off runs after it read 0 at every corner.
 
 ## Benches and measurement code
 
@@ -131,6 +132,14 @@ edges at ss_cold is the next step if it returns.
   at ss_cold two decisions on x2 = -0.33 and -0.95 mV (u = 0 idles near zero)
   counted. Decisions on |x2| under the comparator's specified 1 mV resolution
   are now counted apart (near_zero).
+- `int1_switch` (design review R3) times both copies into the 0.4 mV band,
+  where the difference is ill-conditioned: the switches change the kick at
+  P2D and with it the slow tail, so the real copy settled 7.1 ns sooner than
+  the ideal one at ff_cold; with extraction-like capacitances added to both
+  copies (a scratch variant) it read -29 ns at tt and +29 ns at ff_cold,
+  while the difference at 10 % of the step stayed at 1.3..1.8 ns. The row
+  bounds the 0.4 mV difference either way, as the review asks; the 10 %
+  figure is printed beside it.
 - `.param` values cannot be read in `.control` (`$&tstop` failed with "TSTOP
   is invalid"); `.tran` takes `{tstop}` as a dot-card, and other parameters
   reach `.control` as constant node voltages (`VPTB ptb 0 {tbeg}`).
