@@ -73,7 +73,8 @@ joining nets, from `python3 layout/capsum.py`: SUMP 154.6 fF, OUTP 264.5 fF,
 CMC 75.0 fF, VBC 71.0 fF; the abutment itself adds -0.1 fF a net.
 
 Run time: `.ci/run` from a clean clone (empty HOME, this 8-core machine,
-24 December 2026, commit before this table) took 28 minutes: `dcmean` (303
+24 December 2026, commit 9e48e2e) took 25.9 minutes and ended SIGNOFF PASS
+for the drawn core and SIGNOFF OPEN for the modulator, exit 0: `dcmean` (303
 cycles of the whole modulator, Gear) takes about 10 minutes a corner on one
 thread and runs at the four corners, three mismatch samples and once more
 for `dcmean_kick`; the drawn core's configuration takes under a minute.
