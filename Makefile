@@ -3,6 +3,8 @@
 #   make layout  the drawn core's GDS into build/gds
 #   make test    pytest of the measurement code, the whole sign-off, the pending list
 #   make tables  remake the gm/ID and delay tables from the kit
+#   make spectra, linearity  the model's long records in doc/records
+#   make plots   the datasheet's plots in doc/
 # Both run and test install what they need first (setup).
 
 PYTHON ?= python3
@@ -10,15 +12,17 @@ CONFIG := signoff/cayds.toml
 CORE := signoff/int1_core.toml
 # bench:minutes at tt on one core, rounded up from runs of 24 December 2026
 BENCHES_TT := dcmean:10 ota1_ac:1 int1_step:2 int1_switch:1 int2_dac:1 switch_ron:1 bias:1 ota1_op:1 \
-  ota1_cm:1 ota2_ac:1 ota2_step:1 comp:1 clkgen:1 clkgen_rst:3 dac:1 startup:3
+  ota1_cm:1 ota2_ac:1 ota2_step:1 comp:1 clkgen:1 clkgen_rst:3 dac:1 startup:3 ota1_noise:1 \
+  model:3 decimator:1 flow:3
 
-.PHONY: setup run layout png test pytest signoff pending tables clean
+.PHONY: setup run layout png test pytest signoff pending tables clean \
+  model_runs step_runs spectra linearity plots
 
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is needed (45 or newer)"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff, the project's sign-off tool, is needed"; exit 1; }
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT must hold sky130A"; exit 1; }
-	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, pytest, gdstk, matplotlib" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # The drawn core (layout/int1.py): GDS of both leaves and the assembly in build/gds
@@ -34,7 +38,9 @@ png: layout
 run: layout
 	@mkdir -p build/run; fail=""; \
 	for b in $(BENCHES_TT); do n=$${b%%:*}; m=$${b##*:}; \
-	  echo "== $$n, about $$m min: $$(head -n 1 benches/$$n.sp)"; \
+	  if [ -f benches/$$n.sp ]; then what=$$(head -n 1 benches/$$n.sp); \
+	  else what=$$(grep -A2 "^name = \"$$n\"" $(CONFIG) | sed -n 's/^command = //p'); fi; \
+	  echo "== $$n, about $$m min: $$what"; \
 	  signoff sim $(CONFIG) $$n --corner tt > build/run/$$n.log 2>&1; \
 	  grep '^row ' build/run/$$n.log || true; \
 	  if grep -q 'not measured' build/run/$$n.log || ! grep -q '^row ' build/run/$$n.log; then \
@@ -65,6 +71,35 @@ test: pytest
 tables: setup
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
+
+# ---- the model's records (model/records.py) and the datasheet's plots (doc/plots.py)
+RECORDS ?= build/records
+
+# the blocks fitted afresh at the four corners, on 4 cores, about 3 minutes;
+# a corner that fails leaves no blocks.json and becomes a failed row
+model_runs: layout
+	@mkdir -p $(RECORDS); rm -rf $(RECORDS)/model
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out $(RECORDS)/model \
+	  > $(RECORDS)/model.log 2>&1 || echo "the model failed at a corner: see $(RECORDS)/model.log"
+
+# the first integrator's step on the extracted core at tt and ss_cold, under a minute
+step_runs: layout
+	@mkdir -p $(RECORDS); rm -rf $(RECORDS)/int1_step
+	signoff sim $(CONFIG) int1_step --corner tt,ss_cold -j 2 --out $(RECORDS)/int1_step \
+	  > $(RECORDS)/int1_step.log 2>&1 || { echo "int1_step failed: see $(RECORDS)/int1_step.log"; exit 1; }
+
+# 2^20 decisions at -6 dBFS at every corner: doc/records/spectra.csv, .png
+spectra: model_runs
+	$(PYTHON) -m model.records spectra $(RECORDS)/model
+
+# SNDR against level and the corrected mean against DC input at tt and the
+# worst corner: doc/records/linearity.csv, linearity_dc.csv, linearity.png
+linearity: model_runs
+	$(PYTHON) -m model.records linearity $(RECORDS)/model
+
+# doc/spectrum.png, doc/sndr_level.png (from doc/records/linearity.csv), doc/int1_step.png
+plots: linearity step_runs
+	$(PYTHON) -m doc.plots $(RECORDS)/model $(RECORDS)/int1_step
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@ CAYDS design review table
 One row for each finding of the design review of the plan (R1 to R12), of
 the review of the plan for the corners, mismatch, drawn core and model (S1
 to S6), of the second review cases (2.1, 2.2) and of the repairs asked for
-after the schematic modulator landed (C1 to C9). Figures come from the
+after the schematic modulator landed (C1 to C9), and of what the model
+stage found (M1). Figures come from the
 sign-off run of 24 December 2026 (``signoff run signoff/cayds.toml`` and
 ``signoff run signoff/int1_core.toml``, at commit 5ebb6b5, 02:18 to 02:41 UTC), with OTA1 and its
 switched-capacitor network simulated from their extracted layouts; "worst"
@@ -35,8 +36,10 @@ low (a measurement or a bench is weaker than stated).
      - high
      - pair 50..100 um^2 a device (55 um^2, four fingers a side); beta
        from the real network
-     - ``ota1_ac`` beta, extracted: 0.623..0.685. The ``.noise`` flicker
-       integral is not a bench yet (pending: noise_bench)
+     - ``ota1_ac`` beta, extracted: 0.623..0.685. ``ota1_noise`` (``.noise``
+       in the phase-2 network, extracted): 23 Hz to 1 kHz integral
+       3.25e-11..4.99e-11 V^2 (ss_hot the most) against 1.5e-10, row
+       ota1_flicker; sign-off run of 24 December 2026 at commit 370420c
    * - R3
      - switch resistance in series with Cs1 is a pole of the step
      - medium
@@ -152,8 +155,15 @@ low (a measurement or a bench is weaker than stated).
      - the model's OTA thermal noise must be folded through
        (pi/2) beta GBW
      - low
-     - taken into the model's plan
-     - not built (the model and decimator stage)
+     - the model's white term is S (pi/2) beta GBW a clock, S from
+       ``ota1_noise`` and beta GBW from ``ota1_ac`` at the same corner;
+       stated as an estimate in the model and the datasheet
+     - pytest ``test_ktc_alone_gives_the_analytic_inband_noise`` (kT/C
+       against its analytic in-band noise within 1 dB); the model's
+       in-band terms (kT/C, OTA1 thermal, ``ota1_noise`` flicker) add to
+       within 0.1 dB of its SNDR at every corner; row ota1_thermal
+       2.54e-11..3.54e-11 V^2 against 7.9e-11 (sign-off run at commit
+       370420c)
    * - 2.1
      - first decision forced in the DAC but not in D
      - high
@@ -233,3 +243,15 @@ low (a measurement or a bench is weaker than stated).
      - medium
      - the metal4 top-plate strips over the Cs1 units widened (0.55 um P side, 0.35 um N side, whose wiring already coupled 1.3 fF more): extracted ratio 0.25001 / 0.25002
      - row mod_x1_step; ``int1_step`` step_v 0.39945..0.39957 V
+   * - M1
+     - the plan gives the ideal loop 112.5 dB SQNR at 2^17 clocks, the
+       measurement code 114.1 dB
+     - low
+     - the plan's figures (112.5 and 110.9 dB) are what the symmetric
+       window ``numpy.hanning(N)`` gives at both lengths (112.47 and 110.91
+       dB); it is not periodic in N and leaks a coherent tone into the band
+       117 dB below itself; the project's definition is the periodic Hann of
+       ``cayds/spectrum.py``, the tone's five bins as signal, bins 3 to
+       1 kHz as band, 2^17 clocks from reset (design notes)
+     - pytest ``test_the_ideal_loop_reads_the_projects_sqnr_definition``:
+       114.12 dB periodic, 112.47 dB symmetric

@@ -11,7 +11,7 @@ delay tables swept from the kit; the first integrator is drawn by a gdstk
 script and simulated from its extracted layout.
 
 ```
- VINP/VINN ─► INT1 ──x1──► INT2 ──x2──► COMP ──► D ──► (sinc3 /500 ─► 28-bit word: not built yet)
+ VINP/VINN ─► INT1 ──x1──► INT2 ──x2──► COMP ──► D ──► sinc3 /500 ─► 28-bit word
   (Cs1 bottom  ▲  OTA1+SC CMFB  ▲  OTA2+SC CMFB        StrongARM+SR latch
    plate BP1)  │  (drawn)      │
                └──── DAC ◄─────┴──── D            VREFP/VREFN/VCM: bench
@@ -26,58 +26,49 @@ Vref = VREFP - VREFN = 0.9 V.
 
 ## Results
 
-Figures of the sign-off run of 24 December 2026 (`signoff run
-signoff/cayds.toml` and `signoff run signoff/int1_core.toml` in the work
-tree at commit 5ebb6b5, 02:18 to 02:41 UTC; the drawn core alone by `signoff run signoff/int1_core.toml` on the same layout). "extracted" means OTA1 and its switched-capacitor network
-simulated from their extracted layouts (Magic, capacitance only) with the
-other blocks as schematics; "worst" is the worst of tt, ss_cold, ss_hot and
-ff_cold.
+The datasheet (`doc/datasheet.md`) gives every figure of the specification
+with its view, corner and run, the model's fitted parameters at each corner,
+the noise budget and the main curves. In short, from the sign-off run of 24
+December 2026 (`signoff run signoff/cayds.toml` in the work tree at commit
+370420c, 04:42 to 05:23 UTC; "worst" is the worst of tt, ss_cold, ss_hot and
+ff_cold; "extracted" means OTA1 and its switched-capacitor network simulated
+from their extracted layouts, the other blocks schematics):
 
 | row | limit | figure | view | status |
 |---|---|---|---|---|
-| mean_m05_typ / mean_p03_typ / mean_p05_typ | input +- 0.01, tt | -0.50040 / 0.29968 / 0.49970 (dcmean, tt) | extracted core | met |
-| mean_m05 / mean_p03 / mean_p05 | input +- 0.02, every corner | worst -0.50063 (ff_cold) / 0.29968 (tt) / 0.49970 (ss_hot) | extracted core | met |
-| ota1_gain | >= 66 dB | worst 76.5 dB (ota1_ac, ss_hot); 73.8 dB at ff, 85 C, 1.62 V (row ota1_a0_ff_hot) | extracted | met |
-| ota1_pm | >= 55 deg | worst 62.4 deg (ota1_ac, ff_cold, phase 1); 66.6 deg at tt | extracted, loop closed (Tian) | met |
-| int1_settle | <= 350 ns | worst 207.9 ns (int1_step, ss_cold); 99.4 tt, 149.5 ss_hot, 90.4 ff_cold; step 0.3995 V | extracted | met |
-| int1_settle_core (drawn core configuration) | <= 350 ns | worst 207.9 ns (ss_cold); DRC, LVS, extraction passed; SIGNOFF PASS | extracted assembly | met |
-| ota2_pm | >= 45 deg | worst 79.4 deg (ota2_ac, ff_cold) | schematic (OTA2 is not drawn) | met |
-| power | <= 400 uW, tt | 162.8 uW (dcmean, tt, 1.8 V, 27 C) | extracted core | met |
-| sndr, sndr_stretch, sfdr_stretch, model_mean_* | model | not built (the model and decimator stage) | model | pending |
-| decimator_exact, decimator_reset, flow_* | 0, 0, >= 0 ns, 0 | not built (the model and decimator stage) | RTL, flow | pending |
-| goal model_agreement | <= 0.005 | needs the model | | pending |
+| mean_m05_typ / mean_p03_typ / mean_p05_typ | input +- 0.01, tt | -0.50040 / 0.29968 / 0.49970 | transistors, extracted core | met |
+| mean_m05 / mean_p03 / mean_p05 | input +- 0.02 | worst -0.50063 (ff_cold) / 0.29968 / 0.49970 | transistors, extracted core | met |
+| ota1_gain | >= 66 dB | worst 76.5 dB (ss_hot) | extracted | met |
+| ota1_pm | >= 55 deg | worst 62.4 deg (ff_cold) | extracted, loop closed | met |
+| int1_settle | <= 350 ns | worst 207.9 ns (ss_cold) | extracted | met |
+| ota2_pm | >= 45 deg | worst 79.4 deg (ff_cold) | schematic | met |
+| sndr | >= 74 dB | worst 88.0 dB (ss_hot); 88.4 tt, 89.9 ss_cold, 89.1 ff_cold | model | met |
+| power | <= 400 uW, tt | 162.8 uW | transistors, extracted core | met |
+| sndr_stretch, sfdr_stretch | >= 82 dB, >= 90 dB | worst 88.0 dB, 98.4 dB (ss_hot) | model | met |
+| model_mean_m05 / _p03 / _p05 | input +- 0.01, tt | -0.49999 / 0.29996 / 0.49992 | model | met |
+| goal model_agreement | <= 0.005 | 0.00042 | model against transistors, tt | met |
+| decimator_exact, decimator_reset | 0, 0 | 0 words differ of 294, 0 unknown bits | RTL (Icarus) | met |
+| flow_setup_slack, flow_hold_slack, flow_violations | >= 0 ns, >= 0 ns, 0 | 789.05 ns, 0.206 ns, 0 | sky130hd, routed, slow and fast, 5 % derate | met |
 
-The project's own rows (the plan's block budgets, stability, start-up,
-mismatch and the design review's checks) are in `signoff/cayds.toml`; all
-are met in that run but mod_ideal_p05, which stays listed in
-`signoff/pending` with its figures and analysis (it compares orbits of the
-loop, not its accuracy). Among them: offsets under mismatch (30 fixed-seed
-samples at tt, 3 sigma about the mean) 4.41 mV for OTA1 (budget 4.5), 14.5 mV
-for OTA2 (20), 13.9 mV for the comparator (30); the corrected means of three
-mismatch samples within 0.0038 of the input (bound 0.01); the integrators'
-output common mode within 15.9 mV of VCM at the end of every phase from the
-first window on; start-up with bias currents 10.04..10.29 and 5.02..5.15 uA
-at 15 us and no decision against x2 over 50 cycles; RSTI clean at 31 reset
-releases across a CLK rise at every corner; int1's settling with real
-against ideal switches within 7.1 ns (row int1_switch_share, from a run of
-`signoff sim signoff/cayds.toml int1_switch` at the four corners, added
-after that sign-off run). Each review finding has its run and figure in the CAYDS design
-review table; the crossing corners run once outside CI are in the CAYDS
-crossing-corner table.
+The model's parameters, each from a block simulation at the same corner
+(tt): OTA1 76.8 dB, beta 0.651, loop crossover 6.64 MHz, slew 13.6 V/us;
+OTA2 70.4 dB, 4.95 MHz, 9.05 V/us; 488 ns of phase 2 after the clock
+latency; Cs1 549 fF (top node 755 fF); OTA1 white noise 1.49e-15 V^2/Hz,
+flicker 1.17e-11 V^2 at 100 Hz (slope 1.19); comparator offset 0.10 mV,
+hysteresis under 0.1 mV. The in-band noise is kT/C 7.2e-11, OTA1 thermal
+3.1e-11 and OTA1 flicker 4.3e-11 V^2; dynamic range 89.7 dB at tt, 89.4 dB
+at ss_hot (`make linearity`).
 
-Drawn core: OTA1 112 x 68 um, the switched-capacitor network 185 x 102 um,
-abutted into a 296 x 102 um assembly; zero DRC errors in Magic and KLayout
-and an LVS match in netgen for all three (`signoff run
-signoff/int1_core.toml`, SIGNOFF PASS). Extracted wiring on the assembly's
-joining nets, from `python3 layout/capsum.py`: SUMP 154.6 fF, OUTP 264.5 fF,
-CMC 75.0 fF, VBC 71.0 fF; the abutment itself adds -0.1 fF a net.
+All the project's own rows (block budgets, stability, start-up, mismatch,
+the design review's checks) are met in that run but mod_ideal_p05, which
+stays listed in `signoff/pending` with its figures and analysis (it compares
+orbits of the loop, not its accuracy). Each review finding has its run and
+figure in the CAYDS design review table; the crossing corners run once
+outside CI are in the CAYDS crossing-corner table. `signoff run
+signoff/int1_core.toml` (the drawn core alone: DRC, LVS, extraction and its
+settling row) ended SIGNOFF PASS in the clean-clone CI run below.
 
-Run time: `.ci/run` from a clean clone (empty HOME, this 8-core machine,
-24 December 2026, commit 9e48e2e) took 25.9 minutes and ended SIGNOFF PASS
-for the drawn core and SIGNOFF OPEN for the modulator, exit 0: `dcmean` (303
-cycles of the whole modulator, Gear) takes about 10 minutes a corner on one
-thread and runs at the four corners, three mismatch samples and once more
-for `dcmean_kick`; the drawn core's configuration takes under a minute.
+Run time: @CI@
 
 ## What you need
 
@@ -85,9 +76,13 @@ for `dcmean_kick`; the drawn core's configuration takes under a minute.
   the specification against the locked limits. Its last line is the verdict:
   only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed
   stands on the pending list (`signoff/pending`).
-- ngspice 45 (or newer), make, Python 3.11 with pip (numpy, pytest and gdstk
-  come from `requirements.txt`), and the SKY130 kit in `$PDK_ROOT/sky130A`.
-  `make png` also needs the klayout Python module.
+- ngspice 45 (or newer), make, Python 3.11 with pip (numpy, pytest, gdstk
+  and matplotlib come from `requirements.txt`), and the SKY130 kit in
+  `$PDK_ROOT/sky130A`; Magic and netgen for the drawn core; Icarus Verilog
+  for the decimator's bench; Yosys (with its built-in `read_slang`) and
+  OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the decimator's
+  flow (whose `make lvs` fails as installed and is not used). `make png`
+  also needs the klayout Python module.
 
 ## The two commands
 
@@ -98,7 +93,12 @@ Both install the Python packages they need first. `make run` says before
 each bench what it runs and about how long it takes (dcmean about 10
 minutes), prints each row as met or missed, and fails only where a bench
 cannot run. CI (`.ci/run`) installs what the machine lacks and calls
-`make test`.
+`make test`. The long records are make targets too: `make spectra` (2^20
+decisions at -6 dBFS at every corner) and `make linearity` (SNDR against
+level, the dynamic range, the corrected mean against DC input) write CSV and
+PNG into `doc/records/`, each with its command and date; `make plots`
+remakes the datasheet's curves. Each fits the model's blocks afresh by a
+`signoff sim` of the bench `model` (about 4 minutes on 4 cores).
 
 ## Layout
 
@@ -107,8 +107,11 @@ cannot run. CI (`.ci/run`) installs what the machine lacks and calls
 | `cells/` | one block a file: `cayds_tg` (switch), `cayds_inv`, `cayds_nor2`, `cayds_nand2`, `cayds_nand3` (gates), `cayds_bias`, `cayds_ota1`, `cayds_sc1`, `cayds_ota2`, `cayds_sc2`, `cayds_comp`, `cayds_dac`, `cayds_clkgen` (leaves); `cayds_int1`, `cayds_int2`, `cayds_mod` (parents, `.include`d by the decks) |
 | `layout/` | `int1.py` draws `cayds_ota1`, `cayds_sc1` and their assembly `cayds_int1` into `build/gds/` (`make layout`); `devices.py` its device helpers; `capsum.py` prints extracted capacitance; `png.py` the picture |
 | `benches/` | plain ngspice decks, one a bench, figures printed as `name = value` |
-| `cayds/` | the measurement code (product code): records, corrected mean, settling, spectra; `cayds/post/` holds the benches' post scripts |
+| `cayds/` | the measurement code (product code): records, corrected mean, settling, spectra, the decimator's bit-exact twin (`sinc3.py`); `cayds/post/` holds the benches' post scripts |
+| `model/` | the error-and-noise model: `loop.py` (the loop with its block errors), `noise.py`, `blocks.py`, `fit.py` and `sim.py` (block simulations at the corner), `decks/` (its own two block decks), `report.py` (figures), `records.py` (long records); `python3 -m model` is the bench `model` |
+| `rtl/` | `cayds_sinc3.sv` (the decimator), its self-checking bench `tb_cayds_sinc3.sv`, and `decimator.py`, the bench `decimator` |
+| `flow/` | the decimator through the stock OpenROAD flow on sky130hd: `run.sh` (the bench `flow`), `config.mk`, `constraint.sdc`, `sta.tcl` |
 | `sizing/` | `gmid.py` and `delay.py` sweep the kit; their tables in `sizing/tables/` are generated (each file says so); `make tables` remakes them |
-| `signoff/` | `cayds.toml` (cells, benches, own rows, a planted fault), `int1_core.toml` (the drawn core, kind analog, with a planted layout fault), the locked limits' equal copies, `crossings.toml` (a one-off configuration outside CI), `pending` |
+| `signoff/` | `cayds.toml` (cells, benches, own rows, three planted faults), `int1_core.toml` (the drawn core, kind analog, with a planted layout fault), the locked limits' equal copies, `crossings.toml` (a one-off configuration outside CI), `pending` |
 | `tests/` | pytest cases of the measurement code; `cases/` inputs written here; `faults/` the planted-fault patches |
-| `doc/` | the design review table, the design notes (each design failure: symptom, cause, fix), the crossing-corner table, the layout picture |
+| `doc/` | the datasheet, the design review table, the design notes (each design failure: symptom, cause, fix), the crossing-corner table, the plots (`plots.py`, `make plots`) and the layout picture; `records/` the long model records (`make spectra`, `make linearity`) |

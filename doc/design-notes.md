@@ -271,9 +271,9 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
 ## Model, decimator, flow
 
 - The plan's ideal SQNR (112.5 dB at 2^17 clocks, 110.9 dB at 2^18) and the
-  measurement code's (114.1 and 111.2 dB) differ in the window alone. With
-  numpy's `hanning(N)`, the symmetric N-point window, the ideal loop reads
-  112.47 and 110.91 dB; with the periodic window of `cayds/spectrum.py`
+  measurement code's (114.1 and 111.2 dB) are both reproduced by the window
+  alone. With numpy's `hanning(N)`, the symmetric N-point window, the ideal
+  loop reads 112.47 and 110.91 dB; with the periodic window of `cayds/spectrum.py`
   (w[n] = 0.5 - 0.5 cos(2 pi n / N)) 114.12 and 111.17 dB. The symmetric
   window is not periodic in N: a pure coherent tone at -6 dBFS then leaks
   into the band 117.4 dB below itself (123.4 dB at 2^18), which adds to the
@@ -282,17 +282,22 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   2^17 clocks from reset with no settling-in. Read with a one-off script
   over `cayds.mean.ideal_loop`; the ideal-loop pytest case of the model
   reproduces that loop bit for bit.
-- Planted circuit fault for the row sndr, first cut: IB1's mirror cut to one
-  unit (1 uA for OTA1, a tenth). Symptom: the model read 82.7 dB at tt, not
-  caught. Cause: CAYDS is limited by noise: gain falls to 73 dB, the loop
-  crossover to 1.26 MHz and the slew rate to 1.56 V/us, and the first
-  integrator still slews and settles within the 488 ns of phase 2 (linear
-  error ~2 %, a gain error the loop does not see). With the tt blocks and
-  OTA1's slew rate and crossover divided together, the model read 75.5 dB
-  at a tenth (1.36 V/us) and 71.1 dB at a twentieth (0.68 V/us). Fix:
-  the fault leaves one half-width unit (about 0.5 uA): 0.79 V/us, 0.70 MHz,
-  SNDR 62.0 dB at tt. Both runs: `python3 -m model` on a patched copy of the
-  tt netlist, 24 December 2026.
+- Planted circuit fault for the row sndr. First try: IB1's mirror cut to
+  one unit of ten (1 uA for OTA1); the model at tt alone read 82.7 dB, which
+  looked uncaught. Second: one half-width unit (about 0.5 uA): 62.0 dB at
+  tt, but in the sign-off run's fault pass `ota2_ac`, which holds a copy of
+  OTA1 as x1's driver, found no loop crossover at ff_cold; the model bench
+  stopped there, as it must when a block simulation fails, and signoff
+  counted the row as an error, not as a caught fault. Cause of the first
+  reading: CAYDS is limited by noise, and at tt the starved OTA1 (73 dB,
+  1.26 MHz crossover, 1.56 V/us) still slews and settles within the 488 ns
+  of phase 2 (linear error ~2 %, a gain error the loop does not see); the
+  slow corners slew less. With the tt blocks and OTA1's slew rate and
+  crossover divided together, the model read 75.5 dB at a tenth (1.36 V/us)
+  and 71.1 dB at a twentieth (0.68 V/us). Kept: the one-unit fault, which
+  runs at every corner and reads 82.7 (tt), 61.1 (ss_cold), 66.0 (ss_hot)
+  and 84.3 dB (ff_cold): the row's worst corner fails (`signoff sim` of the
+  bench `model` with the patched bias cell, 24 December 2026).
 - OTA1's flicker noise falls as f^-1.19 in the kit's models, not 1/f
   (`ota1_noise`, flicker_exp 1.18..1.19 at the four corners). A kf/f fit at
   100 Hz overstates the 23 Hz..1 kHz integral by about 5 %; the model shapes

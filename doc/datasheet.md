@@ -1,0 +1,222 @@
+# CAYDS datasheet
+
+CAYDS is a fully differential, second-order, 1-bit switched-capacitor
+delta-sigma modulator on SKY130 with a sinc3 decimator by 500: the
+diagnostics ADC of an optical-link transceiver, which digitises received
+optical power, laser bias and die temperature. From a 1 MHz clock it gives
+a 28-bit word at 2 kHz with a 1 kHz band. Received power spans decades, so
+the headline figure is the dynamic range.
+
+| headline | figure | view | run |
+|---|---|---|---|
+| dynamic range, 1 kHz band | 89.7 dB at tt, 89.4 dB at ss_hot | model | `make linearity`, 24 December 2026, 05:32 UTC |
+| SNDR at -6 dBFS, 1 kHz band | 88.0 dB worst (ss_hot) | model | sign-off run of 24 December 2026 (commit 370420c) |
+| peak SNDR | 89.3 dB at -5 dBFS (tt) | model | `make linearity`, 24 December 2026, 05:32 UTC |
+| supply power | 162.8 uW at 1.8 V, 27 C | transistors, extracted core | sign-off run of 24 December 2026 (commit 370420c) |
+| corrected DC mean | within 0.0004 of the input at tt | transistors, extracted core | sign-off run of 24 December 2026 (commit 370420c) |
+
+## What it is
+
+```
+ VINP/VINN ─► INT1 ──x1──► INT2 ──x2──► COMP ──► D ──► sinc3 /500 ─► WORD[27:0], VALID
+  (Cs1 bottom  ▲  OTA1+SC CMFB  ▲  OTA2+SC CMFB        StrongARM+SR latch
+   plate BP1)  │  (drawn)      │
+               └──── DAC ◄─────┴──── D            VREFP/VREFN/VCM: from the chip
+ CLK, RST ─► CLKGEN ─► P1 P1D P2 P2D RSTI (+ complements)   IBIAS 1 uA ─► BIAS ─► IB1, IB2
+```
+
+Two delaying switched-capacitor integrators (Boser-Wooley), a1 = Cs1/Cint1 =
+1/4, a2 = 1/2, b2 = 1/2; NTF = (1 - z^-1)^2, STF = z^-2. Bottom-plate
+sampling with early (P1, P2) and late (P1D, P2D) phases; every switch an LVT
+transmission gate, every capacitor `cap_mim_m3_1`. Each integrator is a
+two-stage Miller OTA with switched-capacitor common-mode feedback. The
+comparator is a StrongARM with a NAND SR latch; the DAC switches the bottom
+plates of Cs1 and C2b to VREFP or VREFN by D. RST is resampled by two
+flip-flops to the start of a phase 1; while the inner reset is high, both
+integrators are shorted, the comparator is held in precharge and D = 0, and
+the first decision after it is forced to D = 0. The first integrator (OTA1
+and its switched-capacitor network) is drawn and simulated from its
+extracted layout; the other blocks are schematics.
+
+The decimator (`rtl/cayds_sinc3.sv`) takes D at each rising edge of CLK
+(the decision latched in the cycle before), integrates +-1 three times at
+1 MHz and differentiates three times at 2 kHz in 28-bit two's complement:
+WORD = 500^3 x the weighted mean of the last 1498 decisions, full scale
++-125,000,000, with VALID high for one clock per word. The first two words
+after reset are partial.
+
+## Ports
+
+| port | direction | what |
+|---|---|---|
+| VINP, VINN | in | differential input; u = (VINP - VINN) / (VREFP - VREFN), full scale u = +-1 |
+| VREFP, VREFN | in | references, VCM +- 0.45 V (0.9 V differential); the DAC draws 0.29 uA average from each (dac bench, tt) |
+| VCM | in | common mode, 0.9 V |
+| IBIAS | in | 1 uA into the bias block's NMOS diode |
+| CLK | in | 1 MHz, 50 %; CLK high is phase 1 |
+| RST | in | active high; released at any time, the inner reset ends at the start of a phase 1 |
+| D | out | the decision, 1 is v = +1, held from the rise of P1 to the next |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| clk, rst_n, d | in | decimator: CLK, reset (active low, asynchronous), D |
+| word[27:0], valid | out | decimator: the word, two's complement, and its strobe |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply VDD | 1.62 to 1.98 V |
+| die temperature | -40 to 85 C |
+| clock | 1 MHz (OSR 500 for a 1 kHz band) |
+| reference | 0.9 V differential about VCM = 0.9 V |
+| bias | 1 uA |
+| input | up to -5 dBFS for the peak SNDR; 0 dBFS overloads the loop (SNDR about 60 dB) |
+
+The sign-off corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors
+and capacitors high), ss_hot (1.62 V, 85 C, high), ff_cold (1.98 V, -40 C,
+low).
+
+## Figures
+
+Every row of the specification. "extracted": OTA1 and its switched-capacitor
+network from their extracted layouts (Magic, capacitance only), the other
+blocks schematics; "model": the error-and-noise model (`model/`), whose
+parameters come from block simulations at the same corner (below); "worst"
+is the worst of the four corners. The sign-off run: `signoff run signoff/cayds.toml` of 24 December 2026, 04:42 to 05:23 UTC, in the work tree at commit 370420c.
+
+| row | limit | figure | view | corner |
+|---|---|---|---|---|
+| mean_m05_typ, mean_p03_typ, mean_p05_typ | input +- 0.01 | -0.50040, 0.29968, 0.49970 (dcmean) | transistors, extracted core | tt |
+| mean_m05, mean_p03, mean_p05 | input +- 0.02 | worst -0.50063 (ff_cold), 0.29968 (tt), 0.49970 (ss_hot) | transistors, extracted core | all four |
+| ota1_gain | >= 66 dB | worst 76.51 dB (ss_hot); 73.8 dB at ff, 85 C, 1.62 V (row ota1_a0_ff_hot) | extracted | all four |
+| ota1_pm | >= 55 deg | worst 62.4 deg (ff_cold, phase 1) | extracted, in its network, loop closed (Tian) | all four |
+| int1_settle | <= 350 ns | worst 207.9 ns (ss_cold); 90.4 to 207.9 ns | extracted | all four |
+| ota2_pm | >= 45 deg | worst 79.4 deg (ff_cold) | schematic | all four |
+| sndr | >= 74 dB | worst 88.0 dB (ss_hot); 88.4 tt, 89.9 ss_cold, 89.1 ff_cold | model | all four |
+| power | <= 400 uW | 162.8 uW | transistors, extracted core | tt |
+| sndr_stretch | >= 82 dB | worst 88.0 dB (ss_hot) | model | all four |
+| sfdr_stretch | >= 90 dB | worst 98.4 dB (ss_hot); 98.9 tt, 100.3 ss_cold, 99.8 ff_cold | model | all four |
+| model_mean_m05, model_mean_p03, model_mean_p05 | input +- 0.01 | -0.49999, 0.29996, 0.49992 | model | tt |
+| goal model_agreement | <= 0.005 | 0.00042 (at -0.5: -0.49999 against -0.50040) | model against transistors | tt |
+| decimator_exact | 0 | 0 of 294 words differ | RTL (Icarus) against the Python twin | none bears on it |
+| decimator_reset | 0 | 0 unknown output bits after reset | RTL (Icarus) | none bears on it |
+| flow_setup_slack | >= 0 ns | 789.05 ns (the slow corner) | routed, sky130hd, 5 % derate | slow and fast Liberty |
+| flow_hold_slack | >= 0 ns | 0.206 ns (the fast corner) | routed, sky130hd, 5 % derate | slow and fast Liberty |
+| flow_violations | 0 | 0 (routing DRC, antenna, placement, KLayout DRC) | routed, sky130hd | |
+
+Offsets under mismatch (30 fixed-seed samples at tt, 3 sigma about the
+mean): OTA1 4.41 mV, OTA2 14.5 mV, comparator 13.9 mV; corrected means of
+three mismatch samples within 0.0038 of the input. OTA1's noise in its
+phase-2 network (`ota1_noise`): 23 Hz to 1 kHz integral 3.3e-11 to 5.0e-11
+V^2 (ss_hot the most), budget 1.5e-10. The project's other rows (block
+budgets, clock, comparator, DAC, start-up, common mode) are in
+`signoff/cayds.toml`; all are met in the same run but mod_ideal_p05, a
+listed miss (see Open).
+
+## Curves
+
+![Spectrum at -6 dBFS at the worst corner, model](spectrum.png)
+
+The model's spectrum at -6 dBFS at ss_hot, the corner of the lowest SNDR:
+2^17 decisions, periodic Hann, as the row sndr measures it (`make plots`,
+24 December 2026, 05:33 UTC; the blocks were fitted by a `signoff sim` of the bench
+`model` at that corner in the same make run).
+
+![SNDR against input level, model](sndr_level.png)
+
+SNDR against input level at tt and ss_hot (`make linearity`, 24 December 2026, 05:32 UTC;
+records in `records/linearity.csv`). Dynamic range: the peak level less the
+level where the SNDR crosses 0 dB.
+
+![The first integrator's step on the extracted core](int1_step.png)
+
+The first integrator's 0.4 V differential step on the extracted core at tt
+and ss_cold, timed from the rise of P2D (`make plots`, 24 December 2026, 05:33 UTC, bench
+`int1_step`).
+
+![The drawn first integrator](int1_layout.png)
+
+The drawn first integrator: the switched-capacitor network with its 106
+unit MIMs in common centroid (left) and OTA1 with its common-centroid input
+pair (right), 296 x 102 um; zero DRC errors in Magic and KLayout, LVS match
+in netgen.
+
+Long spectra at 2^20 decisions at every corner are in
+`records/spectra.csv` and `records/spectra.png` (`make spectra`,
+24 December 2026, 05:32 UTC): SNDR 86.7 (tt), 88.1 (ss_cold), 86.3 (ss_hot) and 87.5 dB (ff_cold), SFDR 93.8 dB or more. At 2^20 the band reaches down to 2.9 Hz and takes
+in more of OTA1's flicker noise; from 23 Hz, as at 2^17, the SNDR is
+87.7 to 89.5 dB and the SFDR 104.0 dB or more.
+
+## The model's parameters
+
+Fitted in the sign-off run of 24 December 2026 (commit 370420c), each from the bench named (the model runs
+its own copy of each bench at the corner; benches share no results).
+
+| parameter | unit | tt | ss_cold | ss_hot | ff_cold | from |
+|---|---|---|---|---|---|---|
+| OTA1 DC gain | dB | 76.8 | 76.66 | 76.51 | 77.24 | ota1_ac.gain_db |
+| OTA1 feedback factor beta, phase 2 | | 0.6508 | 0.6845 | 0.6653 | 0.6363 | ota1_ac.beta |
+| OTA1 loop crossover, beta GBW | MHz | 6.643 | 8.646 | 5.338 | 8.866 | ota1_ac.ugf_p2_mhz |
+| OTA1 slew rate | V/us | 13.62 | 13.85 | 11.79 | 15.98 | ota1_op.slew_vus |
+| OTA1 swing (gain within 20 dB of its peak) | V diff. | 1.51 | 1.25 | 1.20 | 1.60 | model/decks/swing.sp |
+| int1 R Cs1 (DAC and top-plate switches) | ns | 0.90 | 3.52 | 1.58 | 0.51 | dac.ron_max_kohm, switch_ron.ron_sum_max_kohm, caps |
+| OTA2 DC gain | dB | 70.4 | 69.86 | 69.77 | 70.76 | ota2_ac.gain_db |
+| OTA2 beta, phase 2 | | 0.4389 | 0.5009 | 0.4472 | 0.4364 | ota2_ac.beta |
+| OTA2 loop crossover | MHz | 4.951 | 5.938 | 3.917 | 6.711 | ota2_ac.ugf_p2_mhz |
+| OTA2 slew rate | V/us | 9.048 | 7.676 | 7.127 | 11.48 | ota2_step.slew_vus |
+| OTA2 swing | V diff. | 1.48 | 1.22 | 1.17 | 1.60 | model/decks/swing.sp |
+| int2 R C2a | ns | 0.76 | 2.72 | 1.48 | 0.38 | switch_ron, caps |
+| phase-2 time after the clock latency | ns | 488.3 | 477.9 | 481.1 | 492.2 | half period less clkgen.clk_to_p2d_ns |
+| Cs1, charge into Cint1 per volt | fF | 549.3 | 632.3 | 632.3 | 473.7 | model/decks/caps.sp |
+| Cs1's top node as its switch opens | fF | 754.8 | 730.2 | 849.4 | 655.7 | model/decks/caps.sp |
+| C2a (top node), C2b | fF | 403, 106 | 329, 123 | 447, 123 | 349, 91 | model/decks/caps.sp |
+| OTA1 white noise, input-referred | V^2/Hz | 1.49e-15 | 9.91e-16 | 2.11e-15 | 9.13e-16 | ota1_noise.white_v2hz |
+| OTA1 flicker at 100 Hz x 100 Hz, slope | V^2, - | 1.17e-11, 1.186 | 8.81e-12, 1.182 | 1.34e-11, 1.185 | 9.12e-12, 1.187 | ota1_noise.kf_v2, flicker_exp |
+| comparator offset | mV | 0.103 | -0.015 | 0.015 | 0.015 | comp_offset.offset_mv (no mismatch) |
+| comparator hysteresis | mV | 0.1 | 0.1 | 0.1 | 0.1 | comp.hysteresis_mv (a bound: the smallest step tried) |
+
+The model's own figures at each corner: SNDR 88.36, 89.89, 88.02 and
+89.10 dB; SFDR 98.89, 100.25, 98.41 and 99.82 dB; means at -0.5, +0.3,
++0.5 within 0.00008 of the input at every corner (tt, ss_cold, ss_hot,
+ff_cold).
+
+In-band noise, input-referred (V^2; the signal at -6 dBFS is 0.101 V^2):
+
+| term | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| kT/C of Cs1 (model) | 7.16e-11 | 4.39e-11 | 7.33e-11 | 6.48e-11 |
+| OTA1 thermal (model, estimate) | 3.10e-11 | 2.69e-11 | 3.54e-11 | 2.54e-11 |
+| OTA1 flicker and white, 23 Hz to 1 kHz (ota1_noise.inband_v2) | 4.33e-11 | 3.25e-11 | 4.99e-11 | 3.35e-11 |
+| sum | 1.46e-10 | 1.03e-10 | 1.59e-10 | 1.24e-10 |
+| signal over the sum | 88.4 dB | 89.9 dB | 88.0 dB | 89.1 dB |
+
+The sum's ratio matches the model's SNDR to 0.1 dB at every corner: int2,
+the comparator and quantisation add little.
+
+kT/C is exact for the model's sampling law; OTA1's thermal term folds its
+`.noise` density through (pi/2) beta GBW and its flicker term is shaped to
+the `.noise` spectrum: both are estimates (design review S6).
+
+## Decimator and its layout
+
+Yosys synthesises `cayds_sinc3` to 206 flip-flops (7 x 28 bits, a 9-bit
+counter and VALID). The kit's stock OpenROAD flow (sky130hd, `flow/`) places
+and routes it at the 1 MHz clock with a 5 % derate at the slow (ss, 100 C,
+1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners: worst setup slack 789.05 ns (slow), worst hold slack 0.206 ns (fast), no routing, antenna, placement or DRC violation; 1,986 cells (455 of them taps), 15,758 um^2 of cells on a 189 x 189 um die, 46 % full (the bench `flow`, 2.6 minutes on 3 cores). The flow's
+`make lvs` fails as installed, so the decimator has no LVS here.
+
+## Open
+
+- mod_ideal_p05 stays a listed miss (signoff/pending): 18 to 25 of the
+  100 decisions of the +0.5 window differ from the ideal loop started from
+  the same measured states. The per-step residuals are within their rows
+  (mod_x1_step, mod_x2_step); a decision taken with x2 within such a residual
+  of zero moves the loop onto a neighbouring orbit with the same mean. The
+  row compares orbits, not accuracy.
+- Thin margins on the extraction: OTA1's GBW at tt, 9.21 MHz against the
+  9 MHz budget; its phase margin 62.4 deg at ff_cold against the
+  60 deg budget (55 deg the limit); OTA1's offset 4.41 mV (3 sigma) against
+  4.5 mV.
+- The noise model's OTA terms are estimates (design review S6); OTA2's and
+  the comparator's noise are not modelled (int2's input-referred noise
+  is shaped to first order, the comparator's to second order).
+- Later work in the specification: chopping of OTA1, a two-point gain trim.
