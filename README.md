@@ -68,7 +68,16 @@ outside CI are in the CAYDS crossing-corner table. `signoff run
 signoff/int1_core.toml` (the drawn core alone: DRC, LVS, extraction and its
 settling row) ended SIGNOFF PASS in the clean-clone CI run below.
 
-Run time: @CI@
+Run time: `.ci/run` from a clean clone (empty HOME, this 8-core machine,
+24 December 2026, commit 19d3f06) took 36.4 minutes and ended SIGNOFF PASS
+for the drawn core and SIGNOFF OPEN for the modulator (only mod_ideal_p05
+open), with all three planted faults caught, exit 0. Its figures equal those
+above. `dcmean` (303 cycles of the whole modulator, Gear) takes about 10
+minutes a corner on one thread and runs at the four corners, three mismatch
+samples and once more for `dcmean_kick`; the bench `model` takes about 3
+minutes a corner, the bench `flow` about 3 minutes, and the fault pass
+(the model again at four corners under the bias fault, the decimator and
+the clock generator faults) about 5.5 minutes.
 
 ## What you need
 

@@ -81,7 +81,7 @@ Every row of the specification. "extracted": OTA1 and its switched-capacitor
 network from their extracted layouts (Magic, capacitance only), the other
 blocks schematics; "model": the error-and-noise model (`model/`), whose
 parameters come from block simulations at the same corner (below); "worst"
-is the worst of the four corners. The sign-off run: `signoff run signoff/cayds.toml` of 24 December 2026, 04:42 to 05:23 UTC, in the work tree at commit 370420c.
+is the worst of the four corners. The sign-off run: `signoff run signoff/cayds.toml` of 24 December 2026, 04:42 to 05:23 UTC, in the work tree at commit 370420c; the clean-clone CI run of commit 19d3f06 (05:34 to 06:11 UTC) gave the same 90 figures.
 
 | row | limit | figure | view | corner |
 |---|---|---|---|---|
