@@ -12,8 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cayds.post.int1_step import FINAL_SPAN, TOL, step_settling
-from cayds.records import edges, read_wrdata
+from cayds.post.int1_step import FINAL_SPAN, TOL, step_settling, stretched_phase2
+from cayds.records import read_wrdata
 from cayds.settle import final_value
 from cayds.spectrum import sfdr, sndr
 from model.records import (BIN, LEVEL, N_FFT, OUT, band_axes, blocks_at, dbfs, decisions,
@@ -67,14 +67,8 @@ def step(steps: Path, corner: str):
     folder = steps / "spec" / "int1_step" / corner
     vdd = re.search(r"^\.param vdd=(\S+)", (folder / "run.sp").read_text(), re.M)
     rec = read_wrdata(folder / "int1_step.dat", ["clkv", "p2dv", "p2v", "x1", "rstiv"], corner)
-    t, x1, half = rec["t"], rec["x1"], float(vdd.group(1)) / 2
-    rises = edges(t, rec["p2dv"], half, rising=True)
-    falls = edges(t, rec["p2v"], half, rising=False)
-    widths = [falls[falls > r][0] - r if np.any(falls > r) else -1 for r in rises]
-    k = int(np.argmax(widths))
-    t0, t_end = rises[k], rises[k] + widths[k]
-    clk_falls = edges(t, rec["clkv"], half, rising=False)
-    lead = clk_falls[clk_falls < t0][-1]
+    t, x1 = rec["t"], rec["x1"]
+    lead, t0, t_end = stretched_phase2(rec, float(vdd.group(1)) / 2)
     size, settle, _ = step_settling(t, x1, lead, t0, t_end)
     final = final_value(t, x1, t_end - 1e-9, FINAL_SPAN)
     keep = (t >= lead) & (t <= t_end - 1e-9)

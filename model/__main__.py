@@ -10,7 +10,6 @@ the bench it came from.  Writes blocks.json into the run folder.
 
 from __future__ import annotations
 
-import json
 import math
 import os
 import sys

@@ -26,7 +26,8 @@ from cayds.spectrum import hann_spectrum, sfdr, sndr
 
 from .blocks import Blocks
 from .loop import run
-from .report import BAND_HZ, BIN, CINT_OVER_CS, LEVEL, N_FFT, SEED, blocks_from_json, tone
+from .report import (BAND_HZ, BIN, CINT_OVER_CS, LEVEL, N_FFT, SEED, blocks_from_json,
+                     spectrum_figures, tone)
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 OUT = Path("doc/records")
@@ -76,11 +77,6 @@ def decisions(b: Blocks, n: int, bin_: int, amplitude: float) -> np.ndarray:
     return run(tone(n, bin_, amplitude), b, SEED).v
 
 
-def level_figures(b: Blocks, n: int, bin_: int, amplitude: float) -> tuple[float, float]:
-    v = decisions(b, n, bin_, amplitude)
-    return sndr(v, b.fclk, bin_, BAND_HZ), sfdr(v, b.fclk, bin_, BAND_HZ)
-
-
 def dbfs(v, fclk: float, above: float = math.inf, per_decade: int = 100):
     """Frequencies and the Hann spectrum in dBFS (a full-scale sine's centre bin reads 0),
     bins above the frequency above averaged in log-spaced groups for the eye."""
@@ -105,7 +101,7 @@ def worst_corner(runs: Path) -> tuple[str, float, list[str]]:
         except RunMissing:
             failed.append(corner)
             continue
-        sndrs[corner] = level_figures(b, N_FFT, BIN, LEVEL)[0]
+        sndrs[corner] = spectrum_figures(b, N_FFT, BIN, LEVEL, SEED)[0]
     if not sndrs:
         raise RunMissing(f"no model run in {runs} left blocks")
     corner = min(sndrs, key=sndrs.get)
@@ -214,7 +210,7 @@ def spectra(runs: Path) -> int:
 
 
 def sweep(b: Blocks) -> list[float]:
-    return [level_figures(b, N_FFT, BIN, 10 ** (lv / 20))[0] for lv in LEVELS_DBFS]
+    return [spectrum_figures(b, N_FFT, BIN, 10 ** (lv / 20), SEED)[0] for lv in LEVELS_DBFS]
 
 
 def dc_errors(b: Blocks) -> list[float]:

@@ -9,6 +9,7 @@ import math
 import numpy as np
 
 from cayds.mean import windows
+from cayds.post.dcmean import CINT_OVER_CS
 from cayds.spectrum import sfdr, sndr
 
 from .blocks import Blocks
@@ -23,7 +24,6 @@ BAND_HZ = 1e3
 OSR = 500
 DC_WINDOW = 100        # decisions a dcmean window
 DC_INPUTS = {"m05": -0.5, "p03": 0.3, "p05": 0.5}
-CINT_OVER_CS = 4.0     # the window code's ratio, as in dcmean
 
 
 def tone(n: int = N_FFT, bin_: int = BIN, level: float = LEVEL) -> np.ndarray:

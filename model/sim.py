@@ -51,7 +51,10 @@ def figures(log: str) -> dict[str, float]:
     for line in log.splitlines():
         m = FIGURE.match(line)
         if m:
-            found[m.group(1).lower()] = float(m.group(2))
+            try:
+                found[m.group(1).lower()] = float(m.group(2))
+            except ValueError:      # '1.2.3', 'e': no figure
+                pass
     return found
 
 

@@ -106,7 +106,8 @@ def test_a_garbled_or_missing_block_output_fails(tmp_path, monkeypatch):
 
 
 def test_figures_reads_only_name_number_lines():
-    log = "gain_db = 76.8\n# ota1: from x\nbeta = nan\nugf = 6.6e6 MHz\n  pm_deg =  61.0 \n"
+    log = ("gain_db = 76.8\n# ota1: from x\nbeta = nan\nugf = 6.6e6 MHz\n  pm_deg =  61.0 \n"
+           "slew = 1.2.3\nswing = e\n")
     assert sim.figures(log) == {"gain_db": 76.8, "pm_deg": 61.0}
 
 

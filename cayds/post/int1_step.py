@@ -23,13 +23,20 @@ def step_settling(t, x1, t_lead, t0, t_end):
             settle_time(t[keep], x1[keep], t0, final, 0.1 * abs(step)))
 
 
-def main() -> int:
-    folder = Path(env("SIGNOFF_DIR"))
-    vdd = float(env("SIGNOFF_VDD"))
-    rec = read_wrdata(folder / "int1_step.dat", ["clkv", "p2dv", "p2v", "x1", "rstiv"], env("SIGNOFF_CORNER"))
-    t, x1 = rec["t"], rec["x1"]
-    half = vdd / 2
-    # the stretched phase 2 is the longest P2D pulse of the run
+def clk_fall_before(t, clk, half: float, t0: float, source: str) -> float:
+    """The last CLK fall before t0: the end of the phase 1 ahead of the step."""
+    falls = edges(t, clk, half, rising=False)
+    lead = falls[falls < t0]
+    if lead.size == 0:
+        raise InputError(f"{source}: no CLK fall before the measured P2D rise")
+    return float(lead[-1])
+
+
+def stretched_phase2(rec, half: float) -> tuple[float, float, float]:
+    """(lead, t0, t_end): the stretched phase 2, the longest P2D pulse of the
+    run, from P2D's rise to P2's fall, and the CLK fall before it; RSTI must
+    fall once, before it."""
+    t = rec["t"]
     rises = edges(t, rec["p2dv"], half, rising=True)
     falls_p2 = edges(t, rec["p2v"], half, rising=False)
     if rises.size == 0:
@@ -42,15 +49,19 @@ def main() -> int:
     released = edges(t, rec["rstiv"], half, rising=False)
     if released.size != 1 or released[0] > t0:
         raise InputError(f"{rec.source}: RSTI does not fall once before the stretched phase 2")
-    clk_falls = edges(t, rec["clkv"], half, rising=False)
-    lead = clk_falls[clk_falls < t0]
-    if lead.size == 0:
-        raise InputError(f"{rec.source}: no CLK fall before the measured P2D rise")
-    step, settle, slew = step_settling(t, x1, lead[-1], t0, t_end)
+    return clk_fall_before(t, rec["clkv"], half, t0, rec.source), t0, t_end
+
+
+def main() -> int:
+    folder = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    rec = read_wrdata(folder / "int1_step.dat", ["clkv", "p2dv", "p2v", "x1", "rstiv"], env("SIGNOFF_CORNER"))
+    lead, t0, t_end = stretched_phase2(rec, vdd / 2)
+    step, settle, slew = step_settling(rec["t"], rec["x1"], lead, t0, t_end)
     print(f"settle_ns = {settle * 1e9:.2f}")
     print(f"step_v = {step:.5f}")
     print(f"slew_ns = {slew * 1e9:.2f}")
-    print(f"clk_to_p2d_ns = {(t0 - lead[-1]) * 1e9:.3f}")
+    print(f"clk_to_p2d_ns = {(t0 - lead) * 1e9:.3f}")
     return 0
 
 

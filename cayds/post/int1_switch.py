@@ -2,7 +2,7 @@
 from pathlib import Path
 
 from cayds.post import env, run
-from cayds.post.int1_step import step_settling
+from cayds.post.int1_step import clk_fall_before, step_settling
 from cayds.records import InputError, read_wrdata, edges
 
 
@@ -22,12 +22,9 @@ def main() -> int:
     if falls_p2.size == 0 or falls_p2[0] - t0 < 1e-6:
         raise InputError(f"{rec.source}: no stretched phase 2 after P2D's rise at {t0:g} s")
     t_end = falls_p2[0]
-    clk_falls = edges(t, rec["clkv"], half, rising=False)
-    lead = clk_falls[clk_falls < t0]
-    if lead.size == 0:
-        raise InputError(f"{rec.source}: no CLK fall before the P2D rise")
-    step_a, settle_a, slew_a = step_settling(t, rec["x1a"], lead[-1], t0, t_end)
-    step_b, settle_b, slew_b = step_settling(t, rec["x1b"], lead[-1], t0, t_end)
+    lead = clk_fall_before(t, rec["clkv"], half, t0, rec.source)
+    step_a, settle_a, slew_a = step_settling(t, rec["x1a"], lead, t0, t_end)
+    step_b, settle_b, slew_b = step_settling(t, rec["x1b"], lead, t0, t_end)
     print(f"settle_real_ns = {settle_a * 1e9:.2f}")
     print(f"settle_ideal_ns = {settle_b * 1e9:.2f}")
     # R3 bounds the difference either way
