@@ -10,10 +10,15 @@
 PYTHON ?= python3
 CONFIG := signoff/cayds.toml
 CORE := signoff/int1_core.toml
-# bench:minutes at tt on one core, rounded up from runs of 24 December 2026
-BENCHES_TT := dcmean:10 ota1_ac:1 int1_step:2 int1_switch:1 int2_dac:1 switch_ron:1 bias:1 ota1_op:1 \
-  ota1_cm:1 ota2_ac:1 ota2_step:1 comp:1 clkgen:1 clkgen_rst:3 dac:1 startup:3 ota1_noise:1 \
-  model:3 decimator:1 flow:3
+# bench:minutes at tt on one core, longest first (the order make run starts
+# them in), rounded up from runs of 24 December 2026
+BENCHES_TT := dcmean:10 dcmean_nochop:10 dcmean_kick:10 dcmean_swap:7 overload:6 model:4 \
+  int1_offset:3 clkgen_rst:3 startup:3 flow:3 int1_step:2 ota1_ac:1 int1_switch:1 int2_dac:1 \
+  switch_ron:1 bias:1 ota1_op:1 ota1_cm:1 ota2_ac:1 ota2_step:1 comp:1 clkgen:1 dac:1 \
+  ota1_noise:1 decimator:1
+RUN_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+bench_name = $(firstword $(subst :, ,$(1)))
+bench_min = $(lastword $(subst :, ,$(1)))
 
 .PHONY: setup run layout png test pytest signoff pending tables clean \
   model_runs step_runs spectra linearity plots
@@ -33,22 +38,31 @@ layout: setup
 png: layout
 	$(PYTHON) layout/png.py
 
-# Every bench at tt, one after another: a missed row is printed as missed;
-# only a bench whose simulation cannot run fails the target.
+# Every bench at tt, nominal, side by side on the machine's cores (one
+# ngspice a core), the longest first, each bench's rows as it ends; a missed row is
+# printed as missed; only a bench whose simulation cannot run fails the target.
 run: layout
-	@mkdir -p build/run; fail=""; \
-	for b in $(BENCHES_TT); do n=$${b%%:*}; m=$${b##*:}; \
+	@mkdir -p build/run; rm -f build/run/*.failed
+	@for b in $(BENCHES_TT); do n=$${b%%:*}; m=$${b##*:}; \
 	  if [ -f benches/$$n.sp ]; then what=$$(head -n 1 benches/$$n.sp); \
 	  else what=$$(grep -A2 "^name = \"$$n\"" $(CONFIG) | sed -n 's/^command = //p'); fi; \
-	  echo "== $$n, about $$m min: $$what"; \
-	  signoff sim $(CONFIG) $$n --corner tt > build/run/$$n.log 2>&1; \
-	  grep '^row ' build/run/$$n.log || true; \
-	  if grep -q 'not measured' build/run/$$n.log || ! grep -q '^row ' build/run/$$n.log; then \
-	    echo "$$n did not run: see build/run/$$n.log"; fail="$$fail $$n"; fi; \
-	done; echo; \
-	for b in $(BENCHES_TT); do n=$${b%%:*}; t=build/signoff/cayds.sim.$$n/spec/table.md; \
+	  echo "== $$n, about $$m min: $$what"; done
+	@echo "== on $(RUN_JOBS) cores, about $(call bench_min,$(firstword $(BENCHES_TT))) min in all"; echo
+	@$(MAKE) --no-print-directory -j $(RUN_JOBS) --output-sync=target \
+	  $(foreach b,$(BENCHES_TT),run-$(call bench_name,$(b)))
+	@echo; for b in $(BENCHES_TT); do n=$${b%%:*}; t=build/signoff/cayds.sim.$$n/spec/table.md; \
 	  if [ -f $$t ]; then echo "### $$n"; cat $$t; echo; fi; done; \
-	if [ -n "$$fail" ]; then echo "benches that did not run:$$fail"; exit 1; fi
+	fail=$$(cd build/run && ls *.failed 2>/dev/null | sed 's/\.failed$$//' | tr '\n' ' '); \
+	if [ -n "$$fail" ]; then echo "benches that did not run: $$fail"; exit 1; fi
+
+# one bench of make run, on one core, nominal (--samples 0: the mismatch
+# rows are make test's); a bench whose every row has samples prints its figures
+run-%:
+	@signoff sim $(CONFIG) $* --corner tt -j 1 --samples 0 --out build/signoff/cayds.sim.$* \
+	  > build/run/$*.log 2>&1; \
+	echo "== $* ended"; grep -E '^(row |$* tt: )' build/run/$*.log || true; \
+	if grep -q 'not measured' build/run/$*.log || ! grep -q '^$* tt: ' build/run/$*.log; then \
+	  echo "$* did not run: see build/run/$*.log"; touch build/run/$*.failed; fi
 
 pytest: setup
 	$(PYTHON) -m pytest -q

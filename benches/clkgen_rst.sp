@@ -3,9 +3,12 @@ CAYDS clkgen_rst: RST released across a CLK rise in 100 ps steps
 * 1.5 ns before it to 1.5 ns after, 31 runs. Loads as in clkgen.
 .param trst=2.5u
 VDD vdd 0 {vdd}
+* chopper off, input straight: the mode pins static
+VCHOP chop 0 0
+VSW sw 0 0
 VCLK clk 0 PULSE(0 {vdd} 0.5u 1n 1n {0.5/fclk-1n} {1/fclk})
 VRST rst 0 PWL(0 {vdd} {trst} {vdd} {trst+1n} 0)
-XDUT clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_clkgen
+XDUT clk rst chop sw p1 p1b p1d p1db p2 p2b p2d p2db p1ds p1dsb p1dx p1dxb ch chb rsti rstib vdd 0 cayds_clkgen
 CP1 p1 0 0.32p
 CP1B p1b 0 0.3p
 CP1D p1d 0 0.3p

@@ -1,6 +1,7 @@
 CAYDS dcmean: corrected bitstream mean at DC inputs, and supply power
-* The run itself is benches/dcmean.inc, shared with dcmean_kick; here no
-* extra input in the first cycle.
+* The input sequence is benches/dcmean.inc, the board benches/mod_board.inc;
+* here OTA1 chopped and no extra input in the first cycle.
 .param ukick=0
+.param chop=1
 .include benches/dcmean.inc
 .end

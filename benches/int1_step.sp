@@ -16,6 +16,9 @@ CAYDS int1_step: first-integrator settling of a 0.4 V differential step
 .param tper={1/fclk}
 .param t0=10n
 VDD vdd 0 {vdd}
+* CHOP = 1, input straight
+VCHOP chop 0 {vdd}
+VSW sw 0 0
 * reference buffer and bond wire
 VCM vcms 0 {vcm}
 RCM vcms vcm 100
@@ -39,9 +42,9 @@ RINP vinps vinp 1k
 VINN vinns 0 {vcm-0.35}
 RINN vinns vinn 1k
 VD d 0 0
-XCLK clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_clkgen
+XCLK clk rst chop sw p1 p1b p1d p1db p2 p2b p2d p2db p1ds p1dsb p1dx p1dxb ch chb rsti rstib vdd 0 cayds_clkgen
 XBIAS ibias ib1 ib2 vdd 0 cayds_bias
-XI1 vinp vinn bp1p bp1n x1p x1n vcm ib1 p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_int1
+XI1 vinp vinn bp1p bp1n x1p x1n vcm ib1 p1 p1b p1ds p1dsb p1dx p1dxb p2 p2b p2d p2db ch chb rsti rstib vdd 0 cayds_int1
 XDAC d p2d p2db rsti vrefp vrefn bp1p bp1n bp2p bp2n vdd 0 cayds_dac
 * int2's C2a on x1 and C2b on the DAC, as in the modulator
 XS2 x1p x1n bp2p bp2n vcm vcm vcm vcm vcm vcm vcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_sc2

@@ -13,6 +13,9 @@ CAYDS int1_switch: int1's 0.4 V step with real against ideal switches (R3)
 .param tper={1/fclk}
 .param t0=10n
 VDD vdd 0 {vdd}
+* chopper off, input straight: the mode pins static
+VCHOP chop 0 0
+VSW sw 0 0
 * reference buffer, bond wire a copy
 VCM vcms 0 {vcm}
 RCMA vcms vcma 100
@@ -35,14 +38,14 @@ VCLK clks 0 PWL(0 0 {t0} 0 {t0+1n} {vdd} {t0+tper/2} {vdd} {t0+tper/2+1n} 0
 + {t0+tper/2+2u} 0 {t0+tper/2+2u+1n} {vdd})
 RCLK clks clk 100
 * RSTI unused: the CM law needs no reset
-XCLK clk vdd p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_clkgen
+XCLK clk vdd chop sw p1 p1b p1d p1db p2 p2b p2d p2db p1ds p1dsb p1dx p1dxb ch chb rsti rstib vdd 0 cayds_clkgen
 * ideal switch: 1 Ohm, at half the supply
 .model swi sw vt={vdd/2} vh=0.01 ron=1 roff=1e12
 
 * ---- copy a: real switches
 IBA vdd ibiasa {ibias}
 XBA ibiasa ib1a ib2a vdd 0 cayds_bias
-XOA sumna sumpa outpa outna cmca vbca ib1a vdd 0 cayds_ota1
+XOA sumna sumpa outpa outna cmca vbca ib1a 0 vdd vdd 0 cayds_ota1
 XWA sumpa sumna outpa outna cmca vbca 0 cayds_int1_wires
 * Cs1 10 units, Cint1 40 a side
 XCSPA topa bppa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=10
@@ -72,7 +75,7 @@ LCMA ncma cmca 1G
 * ---- copy b: ideal switches
 IBB vdd ibiasb {ibias}
 XBB ibiasb ib1b ib2b vdd 0 cayds_bias
-XOB sumnb sumpb outpb outnb cmcb vbcb ib1b vdd 0 cayds_ota1
+XOB sumnb sumpb outpb outnb cmcb vbcb ib1b 0 vdd vdd 0 cayds_ota1
 XWB sumpb sumnb outpb outnb cmcb vbcb 0 cayds_int1_wires
 XCSPB topb bppb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=10
 XCSNB topnb bpnb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=10

@@ -7,6 +7,9 @@ CAYDS int2_dac: the second integrator with the DAC (design review R10)
 .param tper={1/fclk}
 .param t0=10n
 VDD vdd 0 {vdd}
+* chopper off, input straight: the mode pins static
+VCHOP chop 0 0
+VSW sw 0 0
 * reference buffer and bond wire
 VCM vcms 0 {vcm}
 RCM vcms vcm 100
@@ -26,7 +29,7 @@ VX1N x1n 0 {vcm-0.1}
 .param tc4={t0+4*tper}
 * D moves inside phase 1, as the latch does
 VD d 0 PWL(0 0 {tc2+tper/4} 0 {tc2+tper/4+1n} {vdd} {tc4+tper/4} {vdd} {tc4+tper/4+1n} 0)
-XCLK clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_clkgen
+XCLK clk rst chop sw p1 p1b p1d p1db p2 p2b p2d p2db p1ds p1dsb p1dx p1dxb ch chb rsti rstib vdd 0 cayds_clkgen
 XBIAS ibias ib1 ib2 vdd 0 cayds_bias
 XI2 x1p x1n bp2p bp2n x2p x2n vcm ib2 p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_int2
 XDAC d p2d p2db rsti vrefp vrefn bp1p bp1n bp2p bp2n vdd 0 cayds_dac

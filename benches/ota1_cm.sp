@@ -19,9 +19,9 @@ IB vdd ibias {ibias}
 XB ibias ib1 ib2 vdd 0 cayds_bias
 * OTA2's diode on IB2
 XQ ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDUT inp inn outp outn cmc vbc ib1 vdd 0 cayds_ota1
+XDUT inp inn outp outn cmc vbc ib1 0 vdd vdd 0 cayds_ota1
 XS vcm vcm bpp bpn sump sumn outp outn cmc vbc vcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_sc1
++ p1 p1b p1d p1db 0 vdd p2 p2b p2d p2db rsti rstib vdd 0 cayds_sc1
 XD vdd p2d p2db rsti vrefp vrefn bpp bpn bp2p bp2n vdd 0 cayds_dac
 XW sump sumn outp outn cmc vbc 0 cayds_int1_wires
 * CM step at the pins, 50 mV in 2 ns at 1 us

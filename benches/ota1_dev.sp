@@ -4,14 +4,14 @@ VDD vdd 0 {vdd}
 IB vdd ibias {ibias}
 XB ibias ib1 ib2 vdd 0 cayds_bias
 XQ ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XA inpa inna outpa outna cmca vbca ib1 vdd 0 cayds_ota1
+XA inpa inna outpa outna cmca vbca ib1 0 vdd vdd 0 cayds_ota1
 VFP outpa inna 0
 VFN outna inpa 0
 BCA cmca 0 V = max(V(vbca), 0.3) + (V(outpa) + V(outna))/2 - {vcm}
 IB2 vdd ibias2 {ibias}
 XB2 ibias2 ib12 ib22 vdd 0 cayds_bias
 XQ2 ib22 ib22 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XE inpe inne outpe outne cmce vbce ib12 vdd 0 cayds_ota1
+XE inpe inne outpe outne cmce vbce ib12 0 vdd vdd 0 cayds_ota1
 VOE1 outpe inne 0.4
 VOE2 inpe outne 0.4
 BCE cmce 0 V = max(V(vbce), 0.3) + (V(outpe) + V(outne))/2 - {vcm}

@@ -21,9 +21,9 @@ Vp2d p2d 0 {vdd}
 Vp2db p2db 0 0
 IB vdd ibias {ibias}
 XB ibias ib1 ib2 vdd 0 cayds_bias
-XO inpo inno outp outn cmc vbc ib1 vdd 0 cayds_ota1
+XO inpo inno outp outn cmc vbc ib1 0 vdd vdd 0 cayds_ota1
 XS vcm vcm bpp bpn sump sumn outp outn cmc vbc vcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_sc1
++ p1 p1b p1d p1db 0 vdd p2 p2b p2d p2db rsti rstib vdd 0 cayds_sc1
 * DAC in phase 2 (D = 1), in series with Cs1
 XD vdd p2d p2db rsti vrefp vrefn bpp bpn bp2p bp2n vdd 0 cayds_dac
 XW sump sumn outp outn cmc vbc 0 cayds_int1_wires

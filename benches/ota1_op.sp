@@ -8,7 +8,7 @@ VDDX vddx 0 {vdd}
 IRA vddx iba {ibias}
 XBA iba ib1a ib2a vddx 0 cayds_bias
 XQA ib2a ib2a vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XA inpa inna outpa outna cmca vbca ib1a vdda 0 cayds_ota1
+XA inpa inna outpa outna cmca vbca ib1a 0 vdda vdda 0 cayds_ota1
 LA1 outpa inna 1G
 LA2 outna inpa 1G
 XCLA1 outpa 0 sky130_fd_pr__cap_mim_m3_1 w={cmim_l075p} l={cmim_l075p}
@@ -22,7 +22,7 @@ LCA cmsa cmca 1G
 IRD vddx ibd {ibias}
 XBD ibd ib1d ib2d vddx 0 cayds_bias
 XQD ib2d ib2d vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XD inpd innd outpd outnd cmcd vbcd ib1d vddx 0 cayds_ota1
+XD inpd innd outpd outnd cmcd vbcd ib1d 0 vddx vddx 0 cayds_ota1
 XCID1 innd outpd sky130_fd_pr__cap_mim_m3_1 w={cmim_l2p} l={cmim_l2p}
 XCID2 inpd outnd sky130_fd_pr__cap_mim_m3_1 w={cmim_l2p} l={cmim_l2p}
 XCSD1 innd bpn sky130_fd_pr__cap_mim_m3_1 w={cmim_l05p} l={cmim_l05p}
@@ -42,7 +42,7 @@ RCD cmsd cmcd 1G
 IRE vddx ibe {ibias}
 XBE ibe ib1e ib2e vddx 0 cayds_bias
 XQE ib2e ib2e vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XE inpe inne outpe outne cmce vbce ib1e vddx 0 cayds_ota1
+XE inpe inne outpe outne cmce vbce ib1e 0 vddx vddx 0 cayds_ota1
 VOE1 outpe fbe1 dc 0.4
 VOE2 fbe2 outne dc 0.4
 LE1 fbe1 inne 1G

@@ -23,9 +23,9 @@ Vp2db2 p2db2 0 0
 IB2 vdd ibias2 {ibias}
 XB2 ibias2 ib12 ib22 vdd 0 cayds_bias
 * int1
-XA2 ainp2 ainn2 x1p2 x1n2 acmc2 avbc2 ib12 vdd 0 cayds_ota1
+XA2 ainp2 ainn2 x1p2 x1n2 acmc2 avbc2 ib12 0 vdd vdd 0 cayds_ota1
 XAS2 vcm vcm bpp2 bpn2 asump2 asumn2 x1p2 x1n2 acmc2 avbc2 vcm
-+ p12 p1b2 p1d2 p1db2 p22 p2b2 p2d2 p2db2 rsti rstib vdd 0 cayds_sc1
++ p12 p1b2 p1d2 p1db2 0 vdd p22 p2b2 p2d2 p2db2 rsti rstib vdd 0 cayds_sc1
 XAW2 asump2 asumn2 x1p2 x1n2 acmc2 avbc2 0 cayds_int1_wires
 VAP2 ainn2 asump2 0
 VAN2 ainp2 asumn2 0
@@ -69,9 +69,9 @@ Vp2db1 p2db1 0 {vdd}
 IB1 vdd ibias1 {ibias}
 XB1 ibias1 ib11 ib21 vdd 0 cayds_bias
 * int1
-XA1 ainp1 ainn1 x1p1 x1n1 acmc1 avbc1 ib11 vdd 0 cayds_ota1
+XA1 ainp1 ainn1 x1p1 x1n1 acmc1 avbc1 ib11 0 vdd vdd 0 cayds_ota1
 XAS1 vcm vcm bpp1 bpn1 asump1 asumn1 x1p1 x1n1 acmc1 avbc1 vcm
-+ p11 p1b1 p1d1 p1db1 p21 p2b1 p2d1 p2db1 rsti rstib vdd 0 cayds_sc1
++ p11 p1b1 p1d1 p1db1 0 vdd p21 p2b1 p2d1 p2db1 rsti rstib vdd 0 cayds_sc1
 XAW1 asump1 asumn1 x1p1 x1n1 acmc1 avbc1 0 cayds_int1_wires
 VAP1 ainn1 asump1 0
 VAN1 ainp1 asumn1 0

@@ -24,11 +24,12 @@ RRST rsts rst 100
 RINP vcm vinp 1k
 RINN vcm vinn 1k
 * cayds_mod's blocks, IB1 and IB2 through ammeters
-XCLK clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_clkgen
+* CHOP on the ramping supply (= 1), input straight
+XCLK clk rst vdd 0 p1 p1b p1d p1db p2 p2b p2d p2db p1ds p1dsb p1dx p1dxb ch chb rsti rstib vdd 0 cayds_clkgen
 XBIAS ibias ib1b ib2b vdd 0 cayds_bias
 VIB1 ib1 ib1b 0
 VIB2 ib2 ib2b 0
-XI1 vinp vinn bp1p bp1n x1p x1n vcm ib1 p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_int1
+XI1 vinp vinn bp1p bp1n x1p x1n vcm ib1 p1 p1b p1ds p1dsb p1dx p1dxb p2 p2b p2d p2db ch chb rsti rstib vdd 0 cayds_int1
 XI2 x1p x1n bp2p bp2n x2p x2n vcm ib2 p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_int2
 XCMP x2p x2n p1 rsti d db vdd 0 cayds_comp
 XDAC d p2d p2db rsti vrefp vrefn bp1p bp1n bp2p bp2n vdd 0 cayds_dac

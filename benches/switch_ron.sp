@@ -1,6 +1,7 @@
 CAYDS switch_ron: on-resistance of the LVT transmission gate over 0.45..1.35 V
 * R3, R5: R_DAC + R_top <= 8 kOhm at the ss corners
-* default gate, VIN gate (wn = 8), top plate to SUM (wn = 12, lp = 1)
+* default gate, VIN gate (wn = 8: the straight and crossed input switches
+* alike), top plate to SUM (wn = 12, lp = 1)
 * R = 1 mV / I over 0.45..1.35 V, gate fully on
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}

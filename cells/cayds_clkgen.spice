@@ -1,7 +1,10 @@
 * CLK high is phase 1. Cross-coupled NORs, each closed through the other
-* phase's late output; sizes from sizing/tables/delay ("inv X1 100f/2n":
+* phase's late outputs; sizes from sizing/tables/delay ("inv X1 100f/2n":
 * size, load, input slew). RSTI: RST through two set flip-flops.
-.subckt cayds_clkgen CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB RSTI RSTIB VDD VSS
+* P1DS/P1DX: P1D gated by SW taken at the CLK rise; CH: toggled at each
+* rise of P1, low while RSTI or while the CHOP taken in reset is low.
+.subckt cayds_clkgen CLK RST CHOP SW P1 P1B P1D P1DB P2 P2B P2D P2DB
++ P1DS P1DSB P1DX P1DXB CH CHB RSTI RSTIB VDD VSS
 
 * -- phase 1 loop: NA = NOR(CLKB, P2D)
 * CLK inverter, X1 into ~8 fF
@@ -18,20 +21,36 @@ XI2A N1A N2A VDD VSS cayds_inv wn=0.84 wp=1.68
 * early drivers, X8 into 0.3 pF (tr 0.77 ns ssc)
 XP1 N1A P1 VDD VSS cayds_inv wn=3.36 wp=6.72
 XP1B N2A P1B VDD VSS cayds_inv wn=3.36 wp=6.72
-* early-to-late delay: two X1 into 145 fF, 1.67 ns ff_cold (>= 1.5)
+* early-to-late delay: two X1 into 162 fF (145 in P2's: the gated X4
+* outputs rise 0.15 ns sooner than P1D), 1.67 ns ff_cold (>= 1.5)
 XD1A N2A D1A VDD VSS cayds_inv wn=0.42 wp=0.84
-XCD1A D1A VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCD1A D1A VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XD2A D1A D2A VDD VSS cayds_inv wn=0.42 wp=0.84
-XCD2A D2A VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* late sharpeners and X8 drivers
-XI3A D2A D3A VDD VSS cayds_inv wn=0.84 wp=1.68
+XCD2A D2A VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* late gates: P1D and the gated pair behind equal NANDs (X2 drive);
+* P1D's tied high so that its delay matches theirs
+XG3A D2A VDD D3A VDD VSS cayds_nand2 wn=1.68 wp=1.68
 XI4A D3A D4A VDD VSS cayds_inv wn=0.84 wp=1.68
 XP1D D3A P1D VDD VSS cayds_inv wn=3.36 wp=6.72
 XP1DB D4A P1DB VDD VSS cayds_inv wn=3.36 wp=6.72
+* SWS/SWX change ~1 ns after the CLK rise, while D2A is low: no glitch
+XG3S D2A SWS D3S VDD VSS cayds_nand2 wn=1.68 wp=1.68
+XG3X D2A SWX D3X VDD VSS cayds_nand2 wn=1.68 wp=1.68
+XI4S D3S D4S VDD VSS cayds_inv wn=0.84 wp=1.68
+XI4X D3X D4X VDD VSS cayds_inv wn=0.84 wp=1.68
+* X4 into two input switches (n 8/0.15 ~30 fF, p 16/0.35 ~110 fF) + 50 fF
+* wire: tr 0.9 ns ssc at 160 fF
+XP1DS D3S P1DS VDD VSS cayds_inv wn=1.68 wp=3.36
+XP1DSB D4S P1DSB VDD VSS cayds_inv wn=1.68 wp=3.36
+XP1DX D3X P1DX VDD VSS cayds_inv wn=1.68 wp=3.36
+XP1DXB D4X P1DXB VDD VSS cayds_inv wn=1.68 wp=3.36
 
-* -- phase 2 loop: NB = NOR(CLK, P1D), the mirror
-XNB P1D CLK NB VDD VSS cayds_nor2 wn=1.68 wp=1.68
-XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
+* -- phase 2 loop: NB = NOR(CLK, P1DF), the mirror; P1DF low once all
+*    three late phase 1s are off (their complements high)
+XF1D P1DB P1DSB P1DXB P1DF VDD VSS cayds_nand3 wn=1.26 wp=0.42
+XNB P1DF CLK NB VDD VSS cayds_nor2 wn=1.68 wp=1.68
+* 538 fF: the NAND3 adds 0.3 ns ssc; 3.2 ns ff_cold, 9.7 ns ss_cold
+XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 XI1B NB N1B VDD VSS cayds_inv wn=0.84 wp=1.68
 XI2B N1B N2B VDD VSS cayds_inv wn=0.84 wp=1.68
 XP2 N1B P2 VDD VSS cayds_inv wn=3.36 wp=6.72
@@ -57,6 +76,34 @@ XF2 Q1 Q2 FCK FCB RST RSTB VDD VSS cayds_clkgen_dffs
 XQ1 Q2 QB VDD VSS cayds_inv wn=0.84 wp=1.68
 XRI QB RSTI VDD VSS cayds_inv wn=1.68 wp=3.36
 XRIB Q2 RSTIB VDD VSS cayds_inv wn=1.68 wp=3.36
+
+* -- SW taken at the CLK rise, the start of phase 1; own local clocks (X1),
+*    so the RSTI stages keep theirs. SWX: P1DX on, SWS: P1DS on
+XSC1 CLK SCB VDD VSS cayds_inv wn=0.42 wp=0.84
+XSC2 SCB SCK VDD VSS cayds_inv wn=0.42 wp=0.84
+XFS SW SWX SCK SCB VSS VDD VDD VSS cayds_clkgen_dffs
+XSWI SWX SWS VDD VSS cayds_inv wn=0.42 wp=0.84
+
+* -- CHOP latch, transparent while RSTI (Q2) is high: L2 = CHOP taken, inverted
+XLT CHOP L1 Q2 QB VDD VSS cayds_clkgen_tgs
+XL2 L1 L2 VDD VSS cayds_inv wn=0.42 wp=0.84
+XL3 L2 L3 VDD VSS cayds_inv wn=0.42 wp=0.84
+XLF L3 L1 QB Q2 VDD VSS cayds_clkgen_tgs
+* toggle held (CH low) while RSTI or CHOP taken low; released ~1 ns after
+* the CLK rise, >= 5 ns before P1 rises: no race with its clock
+XTSB Q2 L2 TSB VDD VSS cayds_nor2 wn=0.42 wp=1.68
+XTS TSB TS VDD VSS cayds_inv wn=0.42 wp=0.84
+
+* -- CH: toggle flip-flop clocked by P1's rise (after P2D's fall, by the loop)
+XTC1 P1 TCB VDD VSS cayds_inv wn=0.42 wp=0.84
+XTC2 TCB TCK VDD VSS cayds_inv wn=0.42 wp=0.84
+* QT = not CH, set while TS; D = CQ1 = CH
+XFT CQ1 QT TCK TCB TS TSB VDD VSS cayds_clkgen_dffs
+XTQ1 QT CQ1 VDD VSS cayds_inv wn=0.84 wp=1.68
+XTQ2 CQ1 CQ2 VDD VSS cayds_inv wn=0.84 wp=1.68
+* X4 into both choppers' gates (~0.1 pF) and wire: tr <= 1 ns ssc at 0.2 pF
+XCH CQ2 CH VDD VSS cayds_inv wn=1.68 wp=3.36
+XCHB CQ1 CHB VDD VSS cayds_inv wn=1.68 wp=3.36
 .ends cayds_clkgen
 
 * Static master-slave flip-flop, Q = D at the CLK rise, Q = 1 while S.

@@ -3,12 +3,16 @@
 * unit cap: cap_mim_m3_1 5 x 5 um, 53 fF, one instance each (own mismatch);
 * bottom plate (metal3, second terminal) on the driven side
 .subckt cayds_sc1 VINP VINN BPP BPN SUMP SUMN OUTP OUTN CMC VBC VCM
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB RSTI RSTIB VDD VSS
++ P1 P1B P1DS P1DSB P1DX P1DXB P2 P2B P2D P2DB RSTI RSTIB VDD VSS
 
-* -- P1: VIN onto the bottom plates (late P1D), top plates to VCM (early P1)
+* -- P1: VIN onto the bottom plates (late P1DS straight or P1DX crossed,
+*    by SW), top plates to VCM (early P1)
 * VIN switch wn = 8: 1.6 kOhm worst (ss_cold, switch_ron)
-XSINP VINP BPP P1D P1DB VDD VSS cayds_tg wn=8 wp=16
-XSINN VINN BPN P1D P1DB VDD VSS cayds_tg wn=8 wp=16
+XSINP VINP BPP P1DS P1DSB VDD VSS cayds_tg wn=8 wp=16
+XSINN VINN BPN P1DS P1DSB VDD VSS cayds_tg wn=8 wp=16
+* crossed (input swap): as the straight ones, so both states see one R and Cj
+XSXP VINN BPP P1DX P1DXB VDD VSS cayds_tg wn=8 wp=16
+XSXN VINP BPN P1DX P1DXB VDD VSS cayds_tg wn=8 wp=16
 * lp = 1 beside a holding node: less subthreshold leakage
 XSTCP TOPP VCM P1 P1B VDD VSS cayds_tg lp=1
 XSTCN TOPN VCM P1 P1B VDD VSS cayds_tg lp=1

@@ -17,8 +17,8 @@ from cayds.records import read_wrdata
 from cayds.settle import final_value
 from cayds.spectrum import sfdr, sndr
 from model.records import (BIN, LEVEL, N_FFT, OUT, band_axes, blocks_at, dbfs, decisions,
-                           figure, read_rows, save, worst_corner, zero_crossing)
-from model.report import BAND_HZ
+                           figure, read_rows, save, worst_corner)
+from model.report import BAND_HZ, dynamic_range
 
 DOC = Path("doc")
 STEP_CORNERS = ("tt", "ss_cold")
@@ -44,18 +44,23 @@ def spectrum(runs: Path) -> None:
 def sndr_level(table: Path) -> None:
     rows = read_rows(table)
     plt, fig, (ax,) = figure()
-    for corner in dict.fromkeys(r["corner"] for r in rows):
+    both = "sndr_nochop_db" in rows[0]
+    for n, corner in enumerate(dict.fromkeys(r["corner"] for r in rows)):
         lv = [float(r["level_dbfs"]) for r in rows if r["corner"] == corner]
         s = [float(r["sndr_db"]) for r in rows if r["corner"] == corner]
         k = int(np.argmax(s))
-        dr = lv[k] - zero_crossing(lv, s)[0]
-        ax.plot(lv, s, "o-", ms=3, lw=1,
-                label=f"{corner}: peak {s[k]:.1f} dB at {lv[k]:.0f} dBFS, DR {dr:.1f} dB")
+        dr = dynamic_range(lv, s)[0]
+        ax.plot(lv, s, "o-", ms=3, lw=1, color=f"C{n}",
+                label=f"{corner}{', chopped' if both else ''}: peak {s[k]:.1f} dB at {lv[k]:.0f} dBFS, DR {dr:.1f} dB")
+        if both:
+            s0 = [float(r["sndr_nochop_db"]) for r in rows if r["corner"] == corner]
+            ax.plot(lv, s0, ":", lw=1, color=f"C{n}",
+                    label=f"{corner}, unchopped: DR {dynamic_range(lv, s0)[0]:.1f} dB")
     ax.axhline(0, color="0.5", lw=0.5)
     ax.set_xlabel("input level (dBFS)")
     ax.set_ylabel("SNDR (dB)")
-    ax.set_title(f"SNDR against input level, model, {N_FFT} decisions, band 1 kHz; "
-                 "DR: peak level less the 0 dB level", fontsize=10)
+    ax.set_title(f"SNDR against level, model, {N_FFT} decisions; DR: peak level less the "
+                 "0 dB level of a line over -80..-20 dBFS", fontsize=9)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8, loc="upper left")
     save(plt, fig, DOC / "sndr_level.png")

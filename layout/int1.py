@@ -13,8 +13,8 @@ from layout.devices import IMPLANT, label  # noqa: E402
 CELL = "cayds_int1"
 OUT = "build/gds"
 # ports of cells/cayds_int1.spice
-PORTS = ["VINP", "VINN", "BPP", "BPN", "OUTP", "OUTN", "VCM", "IB", "P1", "P1B", "P1D", "P1DB",
-         "P2", "P2B", "P2D", "P2DB", "RSTI", "RSTIB", "VDD", "VSS"]
+PORTS = ["VINP", "VINN", "BPP", "BPN", "OUTP", "OUTN", "VCM", "IB", "P1", "P1B", "P1DS", "P1DSB",
+         "P1DX", "P1DXB", "P2", "P2B", "P2D", "P2DB", "CH", "CHB", "RSTI", "RSTIB", "VDD", "VSS"]
 JOINT = {"VSS": "VSS", "VDD": "VDD", "SUMP": "INN", "SUMN": "INP",  # SC1 strap: OTA strap
          "OUTP": "OUTP", "OUTN": "OUTN", "CMC": "CMC", "VBC": "VBC"}
 

@@ -16,14 +16,19 @@ MC_W, MC_L = 4.0, 1.0  # MC1..MC4
 MQ2_W, MQ2_L = 4.0, 1.25  # half an M6 unit
 MQ_W, MQ_L = 1.8, 4.0
 MQN_W, MQN_L = 1.25, 2.0
-MR_W, MR_L = 2.8, 0.5
+MR_W, MR_L = 2.2, 0.5
 CC_W = 21.5  # Cc, square
+# cayds_chop: one finger a switch; (wn, wp) of the input chopper (pair's gates) and output (drains to A1)
+CHI_WN, CHI_WP, CHO_WN, CHO_WP, CH_LN, CH_LP = 4.0, 8.0, 1.0, 4.0, 0.15, 0.35
 
 # abutment contract: left-edge metal2 straps, 0.8 wide, centre y
 STRAPS = {"VSS": 4, "VDD": 8, "INN": 12, "INP": 16, "OUTP": 20, "OUTN": 24, "CMC": 28, "VBC": 32}
 STRAP_W, STRAP_LEN = 0.8, 1.2
 
 TRACK_W, TRACK_PITCH = 0.4, 0.7  # metal2 tracks along the rows
+# metal3 columns at the pair's axis, left to right, mirrored P for N; None: a free pitch between groups
+# (each chopper's sides adjacent; clocks between the inputs, one pitch off them; CM-loop nets kept out)
+CENTRE = ["A1P", "D1P", None, "GP", "INP", None, "CH", "TAIL", "CHB", None, "INN", "GN", None, "D1N", "A1N"]
 TRUNK_W, TRUNK_PITCH = 0.5, 1.0  # metal3 columns between rows
 FEED_W = 0.6  # metal4 from a strap to its column
 XB0 = 3.0  # left edge of the device rows
@@ -68,10 +73,10 @@ def rows_spec():
                + [("CT", "VSS")[k % 2] for k in range(MCT_N)], ["VBC"] * (M5_N + 1 + MCT_N), lvt=False),
         island("n", MQN_W, MQN_L, ["VSS", "G"], ["VBC"], lvt=False),
     ]
-    pair1 = [dummy_n, island("n", pw, PAIR_L, ["A1P", "TAIL", "A1N", "TAIL", "A1P"], ["INP", "INN", "INN", "INP"]),
+    pair1 = [dummy_n, island("n", pw, PAIR_L, ["D1P", "TAIL", "D1N", "TAIL", "D1P"], ["GP", "GN", "GN", "GP"]),
              dummy_n]
-    pair2 = [dummy_n, island("n", pw, PAIR_L, ["A1N", "TAIL", "A1P", "TAIL", "A1N"], ["INN", "INP", "INP", "INN"]),
-             dummy_n, island("n", MC_W, MC_L, ["CT", "X", "CT", "Y", "CT"], ["A1P", "A1N", "IB", "IB"])]
+    pair2 = [dummy_n, island("n", pw, PAIR_L, ["D1N", "TAIL", "D1P", "TAIL", "D1N"], ["GN", "GP", "GP", "GN"]),
+             dummy_n, island("n", MC_W, MC_L, ["CT", "X", "CT", "Y", "CT"], ["D1P", "D1N", "IB", "IB"])]
     mirror = [
         interleaved("p", MIR_W, MIR_L, M6_N, "OUTP", "OUTN", "A1P", "A1N", "VDD", True),
         island("p", MIR_W, MIR_L, ["VBC", "VDD"] + ["IB", "VDD"] * (MPB_N // 2), ["IB"] * (MPB_N + 1)),
@@ -79,7 +84,7 @@ def rows_spec():
     ]
     half = LOAD_N // 4  # pairs of each load per row
     loads = []
-    for a, b, mid, n_mid in (("A1P", "A1N", "Y", MCY_N), ("A1N", "A1P", "X", MCX_N)):
+    for a, b, mid, n_mid in (("D1P", "D1N", "Y", MCY_N), ("D1N", "D1P", "X", MCX_N)):
         left = [a if i % 2 == 0 else b for i in range(half)]
         right = left[::-1] if half % 2 == 0 else [b if d == a else a for d in left[::-1]]
         pairs = left + [mid] * (n_mid // 2) + right
@@ -95,8 +100,22 @@ def rows_spec():
         island("p", MR_W, MR_L, ["A1P", "ZP"], ["G"], well="A1P", gap=3.0),
         island("p", MR_W, MR_L, ["A1N", "ZN"], ["G"], well="A1N", gap=3.0),
     ]
-    return [("sinks", sinks + wells), ("pair1", pair1), ("pair2", pair2), ("mirror", mirror),
-            ("loads1", loads[0]), ("loads2", loads[1])]
+    return [("sinks", sinks + wells), ("pair1", pair1), ("pair2", pair2), ("chopn", chop("n")),
+            ("chopp", chop("p")), ("mirror", mirror), ("loads1", loads[0]), ("loads2", loads[1])]
+
+
+def chop(kind):
+    """One half (kind "n" or "p") of both choppers in one row: output, input, input, output, mirrored about the
+    pair's axis with P and N exchanged. An island holds the two switches of one IN or one OUT-side region: straight
+    (gate CHB on the NMOS, CH on the PMOS) on the left of the left islands, crossed (CH, CHB) beside it."""
+    st, cr = ("CHB", "CH") if kind == "n" else ("CH", "CHB")
+    wi, wo = (CHI_WN, CHO_WN) if kind == "n" else (CHI_WP, CHO_WP)
+    ln = CH_LN if kind == "n" else CH_LP
+    out_l = island(kind, wo, ln, ["A1P", "D1P", "A1N"], [st, cr], gap=1.5)  # D1P-A1P straight, D1P-A1N crossed
+    in_l = island(kind, wi, ln, ["GP", "INP", "GN"], [st, cr], gap=1.5)  # INP-GP straight, INP-GN crossed
+    in_r = island(kind, wi, ln, ["GP", "INN", "GN"], [cr, st], gap=1.5)  # INN-GP crossed, INN-GN straight
+    out_r = island(kind, wo, ln, ["A1P", "D1N", "A1N"], [cr, st], gap=1.5)
+    return [out_l, in_l, in_r, out_r]
 
 
 TAP_X = 0.5 + RING  # a well island's tap column: gap and width
@@ -167,11 +186,19 @@ def build(lib, labels=True, probes=None):
     trunk_nets = sorted(set(trunk_nets) - {"ZP", "ZN"})
     want = {n: sorted(x for xs in uses.get(n, {}).values() for x in xs) for n in trunk_nets}
     want = {n: xs[len(xs) // 2] if xs else XB0 + span / 2 for n, xs in want.items()}
-    order = sorted(trunk_nets, key=lambda n: (want[n], n))
-    col, x = {}, XB0 + 0.5 - TRUNK_PITCH
-    for n in order:
+    # the differential columns mirrored about the pair's axis, the rest packed beside them by their wants
+    axis = XB0 + span / 2
+    x_c0 = axis - (len(CENTRE) - 1) / 2 * TRUNK_PITCH
+    col = {n: snap(x_c0 + i * TRUNK_PITCH) for i, n in enumerate(CENTRE) if n}
+    x = x_c0
+    for n in sorted((n for n in trunk_nets if n not in col and want[n] < axis), key=lambda n: (-want[n], n)):
+        x = min(want[n], x - TRUNK_PITCH)
+        col[n] = snap(x)
+    x = x_c0 + (len(CENTRE) - 1) * TRUNK_PITCH
+    for n in sorted((n for n in trunk_nets if n not in col), key=lambda n: (want[n], n)):
         x = max(want[n], x + TRUNK_PITCH)
         col[n] = snap(x)
+    order = sorted(col, key=lambda n: col[n])
     shift = max(0.0, col[order[-1]] - (xb1 - 0.5))
     col = {n: snap(v - shift) for n, v in col.items()}
     assert min(col.values()) >= XB0 + 0.4, "columns overflow the rows"
@@ -217,9 +244,13 @@ def build(lib, labels=True, probes=None):
     y = place(byname["sinks"], RING + 0.6)
     y = place(byname["pair1"], y + 0.4)
     y = place(byname["pair2"], y + 0.4)
-    ptap_y = snap(y + 0.5)  # substrate tap above the pair (latch-up: n-diff within 15 um of a p-tap)
+    ptap0_y = snap(y + 0.5)  # substrate tap below the choppers' NMOS (latch-up, LU.2)
+    y = place(byname["chopn"], ptap0_y + RING + 0.5)
+    ptap_y = snap(y + 0.5)  # substrate tap under the VDD well (latch-up: n-diff within 15 um of a p-tap)
     nring_y0 = snap(ptap_y + RING + 0.6)
-    y = place(byname["mirror"], nring_y0 + RING + 0.4)
+    y = place(byname["chopp"], nring_y0 + RING + 0.4)
+    ntap0_y = snap(y + 0.5)  # n-tap above the choppers' PMOS (latch-up, LU.3)
+    y = place(byname["mirror"], ntap0_y + RING + 0.5)
     y = place(byname["loads1"], y + 0.4)
     ntap_y = snap(y + 0.5)  # n-tap between the load rows (latch-up: p-diff within 15 um of an n-tap)
     y = place(byname["loads2"], ntap_y + RING + 0.5)
@@ -262,21 +293,24 @@ def build(lib, labels=True, probes=None):
                 track_pts.setdefault(net, []).append(ty)
 
     # rings: the substrate at the cell's edge, the VDD well
-    pmos = [byname[n] for n in ("mirror", "loads1", "loads2")]
+    pmos = [byname[n] for n in ("chopp", "mirror", "loads1", "loads2")]
     px0 = min(xd for row in pmos for _, xd, _ in row["placed"])
     px1 = max(xd + m["width"] for row in pmos for _, xd, m in row["placed"])
     nring = (snap(px0 - 0.6 - RING), nring_y0, snap(px1 + 0.6 + RING), nring_y1)
     tap_ring(cell, nring, "n")
     tap_strip(cell, nring[0], ntap_y, nring[2], ntap_y + RING, "n", metal=False, inset=0.6)
+    tap_strip(cell, nring[0], ntap0_y, nring[2], ntap0_y + RING, "n", metal=False, inset=0.6)
     ym_ccp = RING + 1.5
-    ym_ccn = snap(ym_ccp + CC_W + 2.2)
+    ty_on = byname["mirror"]["ty_above"]["OUTN"]  # CCN's plate must take the mirror row's OUTN track
+    ym_ccn = snap(max(ym_ccp + CC_W + 2.2, ty_on - CC_W + 2.0))
     x_max = snap(x_m0 + CC_W + 0.5 + 1.0 + RING)
     y_max = snap(max(nring_y1 + 0.6 + RING, ym_ccn + CC_W + 0.5 + 1.0 + RING, max(STRAPS.values()) + 2))
     tap_ring(cell, (0, 0, x_max, y_max), "p", flush="l")  # li and met1 merge with SC1's ring
-    nmos = [byname[n] for n in ("sinks", "pair1", "pair2")]
+    nmos = [byname[n] for n in ("sinks", "pair1", "pair2", "chopn")]
     nx0 = min(xd for row in nmos for _, xd, _ in row["placed"])
     nx1 = max(xd + m["width"] for row in nmos for _, xd, m in row["placed"])
-    tap_strip(cell, min(nx0, col["VSS"] - 0.5), ptap_y, max(nx1, col["VSS"] + 0.5), ptap_y + RING, "p")
+    for yt in (ptap0_y, ptap_y):
+        tap_strip(cell, min(nx0, col["VSS"] - 0.5), yt, max(nx1, col["VSS"] + 0.5), yt + RING, "p")
 
     # metal3 columns
     ends = {n: [] for n in col}
@@ -287,6 +321,7 @@ def build(lib, labels=True, probes=None):
                     ends[net].append(ty)
                     via_stack(cell, col[net], ty, "met2", "met3")
     ends["VSS"] += [0.26, snap(ptap_y + RING / 2)]
+    via_stack(cell, col["VSS"], snap(ptap0_y + RING / 2), "met1", "met3")
     via_stack(cell, col["VSS"], snap(ptap_y + RING / 2), "met1", "met3")
     via_stack(cell, col["VSS"], 0.26, "met1", "met3")
     yv = snap(nring_y0 + RING / 2)
@@ -323,6 +358,8 @@ def build(lib, labels=True, probes=None):
 
     irow = byname["mirror"]
     ports["IB"] = ("met2", col["IB"], irow["ty_above"]["IB"] if "IB" in irow["ty_above"] else irow["ty_below"]["IB"])
+    for net in ("CH", "CHB"):  # the choppers' clocks, on their NMOS row's gate tracks
+        ports[net] = ("met2", col[net], byname["chopn"]["ty_below"][net])
     inner = {}
     for net in PROBES:  # named for benches, no ports of the schematic
         row = next(r for r in rows if net in r["ty_above"])

@@ -1,7 +1,7 @@
 """cayds_sc1 in gdstk: switch row, metal2 bus, MIM array; wires placed by coordinates."""
 import gdstk
 
-from layout.devices import cuts, label, rect, snap, tap_ring, tap_strip, tg, via_stack
+from layout.devices import IMPLANT, LVT, cuts, label, rect, snap, tap_ring, tap_strip, tg, via_stack
 
 CELL = "cayds_sc1"
 
@@ -32,14 +32,15 @@ TRIM = {"s": 0.55, "t": 0.35}
 # -- switch row
 NY, PY = 7.1, 13.2  # NMOS and PMOS diffusion bottoms
 WN_F, WP_F = 4.0, 8.0  # finger widths: wn = 8, 12 as 2, 3 fingers; smaller gates one finger
-EN_Y = {"P1D": 1.2, "P1": 2.0, "P2": 2.8, "RSTI": 3.6, "RSTIB": 4.4}  # NMOS gates
-ENB_Y = {"P1DB": 23.8, "P1B": 24.6, "P2B": 25.4, "RSTIB": 26.2, "RSTI": 27.0}  # PMOS gates
+EN_Y = {"P1DS": 1.2, "P1": 2.0, "P2": 2.8, "RSTI": 3.6, "RSTIB": 4.4, "P1DX": 5.2}  # NMOS gates
+ENB_Y = {"P1DSB": 23.8, "P1B": 24.6, "P2B": 25.4, "RSTIB": 26.2, "RSTI": 27.0, "P1DXB": 27.8}  # PMOS gates
 RAIL_W = 0.4
 PTAP_Y = (5.5, 5.91)  # substrate tap under the NMOS
 NTAP_Y = (22.4, 22.81)  # well tap over the PMOS bars
 NWELL_Y = (12.2, 23.0)
 YA, YB = PY + 2.0, PY + 3.2  # A and B joins across the PMOS fingers
-# (name, A, B, EN, ENB, wn, wp, lp) by gap between array columns
+# (name, A, B, EN, ENB, wn, wp, lp) by gap between array columns; a pair (the straight and
+# crossed input switches) shares its gap, at the offsets in PAIR_OFF
 SWITCHES = [
     ("XFBP", "CRTP", "VBC", "P2", "P2B", 0.5, 1, 0.35),
     ("XFCP", "CRTP", "CMC", "P1", "P1B", 0.5, 1, 0.35),
@@ -51,9 +52,11 @@ SWITCHES = [
     ("XRIP", "SUMP", "RMP", "RSTI", "RSTIB", 4, 8, 1.0),
     ("XSTCP", "TOPP", "VCM", "P1", "P1B", 4, 8, 1.0),
     ("XSTSP", "TOPP", "SUMP", "P2", "P2B", 12, 24, 1.0),
-    ("XSINP", "VINP", "BPP", "P1D", "P1DB", 8, 16, 0.35),
+    [("XSINP", "VINP", "BPP", "P1DS", "P1DSB", 8, 16, 0.35),
+     ("XSXP", "VINN", "BPP", "P1DX", "P1DXB", 8, 16, 0.35)],
     ("XRCM", "CMC", "VBC", "RSTI", "RSTIB", 0.5, 1, 0.35),
-    ("XSINN", "VINN", "BPN", "P1D", "P1DB", 8, 16, 0.35),
+    [("XSXN", "VINP", "BPN", "P1DX", "P1DXB", 8, 16, 0.35),
+     ("XSINN", "VINN", "BPN", "P1DS", "P1DSB", 8, 16, 0.35)],
     ("XSTSN", "TOPN", "SUMN", "P2", "P2B", 12, 24, 1.0),
     ("XSTCN", "TOPN", "VCM", "P1", "P1B", 4, 8, 1.0),
     ("XRIN", "SUMN", "RMN", "RSTI", "RSTIB", 4, 8, 1.0),
@@ -65,6 +68,9 @@ SWITCHES = [
     ("XFCN", "CRTN", "CMC", "P1", "P1B", 0.5, 1, 0.35),
     ("XFBN", "CRTN", "VBC", "P2", "P2B", 0.5, 1, 0.35),
 ]
+# switch middles from the gap's: PMOS 0.74 um (lvtn) from the wide P2 switches' next door,
+# BPN's riser clear of its Cs1 feeder's via; each pair's PMOS share one lvtn and psdm
+PAIR_OFF = {"XSINP": (-1.1, 1.9), "XSXN": (-1.2, 1.8)}
 
 # -- bus: metal2 tracks, top (array side) to bottom; two nets share a track apart.
 # P and N nets mirror about TOPP/TOPN; CMC and the outputs sit between quiet or shared tracks
@@ -171,8 +177,14 @@ def _array(cell):
 def _switches(cell):
     """The switch row; returns risers' feet [(net, x, y)] and the row's x extent."""
     feet, x_lo, x_hi = [], None, None
-    for g, (_, a, b, en, enb, wn, wp, lp) in enumerate(SWITCHES):
+    row = []
+    for g, entry in enumerate(SWITCHES):
         mid = X0 + PITCH * g + CAP + 1.0  # risers in the gap between array columns
+        if isinstance(entry, list):
+            row += [(mid + off, sw, k) for k, (off, sw) in enumerate(zip(PAIR_OFF[entry[0][0]], entry))]
+        else:
+            row.append((mid, entry, None))
+    for mid, (_, a, b, en, enb, wn, wp, lp), k_pair in row:
         d = 0.6 + lp
         x = mid - d / 2 - 0.3
         f, bars, (n, p) = tg(cell, x, NY, PY, a, b, en, enb, wn, wp, lp, YA, YB, min(wn, WN_F), min(wp, WP_F))
@@ -181,6 +193,12 @@ def _switches(cell):
             for k, xs in enumerate(p["sd"]):
                 rect(cell, "met1", xs - 0.16, top - 0.01, xs + 0.16, YA if k % 2 == 0 else YB)
         feet += [(net, fx, fy) for net, (fx, fy) in f.items()]
+        if k_pair == 0:
+            left = p["diff"]
+        elif k_pair == 1:  # one implant and lvtn across the pair's PMOS gap
+            right = p["diff"]
+            rect(cell, "psdm", left[2], left[1] - IMPLANT, right[0], left[3] + IMPLANT)
+            rect(cell, "lvtn", left[2], left[1] - LVT, right[0], left[3] + LVT)
         for net, xs, box, side in bars:
             if side == "s":
                 y = EN_Y[net]
@@ -226,7 +244,7 @@ def build(lib, labels=True):
         via_stack(cell, xv, ENB_Y[net], "met2", "met3")
     for net, y in EN_Y.items():
         ports[net] = ("met2", 0.3, y)
-    for net in ("P1DB", "P1B", "P2B"):
+    for net in ("P1DSB", "P1DXB", "P1B", "P2B"):
         ports[net] = ("met2", 0.3, ENB_Y[net])
     for net, y in STUB_Y.items():
         rect(cell, "met2", 0.0, y - RAIL_W / 2, 2.5, y + RAIL_W / 2)

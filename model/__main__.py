@@ -3,9 +3,12 @@
     python3 -m model            (in a signoff run: SIGNOFF_DIR, _HEADER, _NETLIST)
 
 Prints sndr_db and sfdr_db (2^17 clocks, -6 dBFS tone coherent in bin 37,
-periodic Hann, band bins 3 to 1 kHz), mean_m05, mean_p03 and mean_p05 (the
-dcmean sequence from reset, its window code), and each fitted parameter with
-the bench it came from.  Writes blocks.json into the run folder.
+periodic Hann, band bins 3 to 1 kHz), dr_db (the peak-SNDR level less the
+0 dB level of a line fitted over -80..-20 dBFS, levels 5 dB apart), mean_m05,
+mean_p03 and mean_p05 (the dcmean sequence from reset, its window code), all
+in chop mode; sndr_nochop_db and dr_nochop_db from the same blocks
+unchopped, chop_gain_db = sndr_db - sndr_nochop_db; and each fitted parameter
+with the bench it came from.  Writes blocks.json into the run folder.
 """
 
 from __future__ import annotations
@@ -28,7 +31,11 @@ SHOWN = {  # parameter: (printed name, scale)
     "c2a": ("c2a_ff", 1e15), "c2b": ("c2b_ff", 1e15), "ota1_white": ("ota1_white_v2hz", 1),
     "ota1_kf": ("ota1_kf_v2", 1), "ota1_fexp": ("ota1_flicker_exp", 1),
     "comp_offset": ("comp_offset_mv", 1e3), "comp_hyst": ("comp_hyst_mv", 1e3),
+    "int1_offset_chop": ("int1_offset_chop_uv", 1e6),
+    "int1_offset_nochop": ("int1_offset_nochop_uv", 1e6),
 }
+CHOP_NOTE = ("# chop mode: OTA1's flicker sequence times (-1)^n, an estimate (no transistor "
+             "bench can show chopped flicker); int1's offset of its mode from int1_offset")
 
 
 def main() -> int:
@@ -44,6 +51,7 @@ def main() -> int:
         print(f"# {name}: from {b.sources[key]}")
         print(f"{name} = {value:.6g}")
     (folder / "blocks.json").write_text(blocks_json(b))
+    print(CHOP_NOTE)
     for name, value in figures(b).items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -14,7 +14,7 @@ class Blocks:
     """What the loop needs from each block; volts are differential.
 
     The defaults are the ideal loop: infinite gain and bandwidth, no noise,
-    no swing limit, an ideal comparator.
+    no swing limit, an ideal comparator, no offset, unchopped.
     """
 
     vref: float = 0.9            # V, VREFP - VREFN
@@ -50,7 +50,16 @@ class Blocks:
     # comparator
     comp_offset: float = 0.0     # V, at x2
     comp_hyst: float = 0.0       # V, full width
+    # mode, and int1's input-referred offset in each (positive: reads high)
+    chop: bool = False           # OTA1 chopped at fs/2 (CHOP = 1)
+    int1_offset_chop: float = 0.0    # V, CHOP = 1
+    int1_offset_nochop: float = 0.0  # V, CHOP = 0
     sources: dict = field(default_factory=dict, compare=False)
+
+    @property
+    def int1_offset(self) -> float:
+        """int1's input-referred offset (V) in this mode."""
+        return self.int1_offset_chop if self.chop else self.int1_offset_nochop
 
     def with_(self, **changes) -> "Blocks":
         return replace(self, **changes)

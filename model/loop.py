@@ -3,7 +3,7 @@
 Per clock n, both integrators integrate in phase 2 of cycle n:
 
     v[n]     = +1 if x2[n] + Vos/Vref + (h/2Vref) v[n-1] > 0, else -1
-    x1*      = p1 x1[n] + g1 a1 (u[n] + e1[n] - v[n])
+    x1*      = p1 x1[n] + g1 a1 (u[n] + o1 + e1[n] - v[n])
     x2*      = p2 x2[n] + g2 a2 (x1[n] + e2[n] - b2 v[n])
     x[n+1]   = clip(x* - settling error, +-swing)
 
@@ -15,8 +15,10 @@ with, for an OTA of DC gain A and phase-2 feedback factor beta
 so p = g = 1 for A infinite.  The settling error of a step dx left after the
 time T of phase 2: slewing at SR while |dx| > SR tau, then linear decay with
 tau = 1/(2 pi beta GBW) and the switches' R Cs in series (two real poles).
-e1 holds the input-referred noise of int1 (kT/C of Cs1, OTA1 thermal and
-flicker), e2 that of int2 (kT/C of C2a and C2b); all in units of Vref.
+o1 is int1's input-referred offset in the mode (chopped or not), e1 the
+input-referred noise of int1 (kT/C of Cs1, OTA1 thermal and flicker, the
+flicker times (-1)^n when chopped), e2 that of int2 (kT/C of C2a and C2b);
+all in units of Vref.
 """
 
 from __future__ import annotations
@@ -82,6 +84,7 @@ def run(u, blocks: Blocks = IDEAL, seed: int = 1) -> Run:
     p1, g1 = leak(b.gain1, b.beta1, b.a1)
     p2, g2 = leak(b.gain2, b.beta2, b.a2)
     tau1, tau2 = _tau(b.ugf1_hz), _tau(b.ugf2_hz)
+    o1 = b.int1_offset / b.vref
     lim1, lim2 = b.swing1 / b.vref, b.swing2 / b.vref
     th_off, th_hyst = b.comp_offset / b.vref, 0.5 * b.comp_hyst / b.vref
     ideal1 = math.isinf(b.t_settle) or (tau1 == 0.0 and b.tau_rc1 == 0.0)
@@ -94,7 +97,7 @@ def run(u, blocks: Blocks = IDEAL, seed: int = 1) -> Run:
     vp = -1.0
     for i, ui in enumerate(u.tolist()):
         vi = 1.0 if s2 + th_off + th_hyst * vp > 0 else -1.0
-        t1 = p1 * s1 + g1 * b.a1 * (ui + e1[i] - vi)
+        t1 = p1 * s1 + g1 * b.a1 * (ui + o1 + e1[i] - vi)
         t2 = p2 * s2 + g2 * b.a2 * (s1 + e2[i] - b.b2 * vi)
         if not ideal1:
             t1 -= settle_error((t1 - s1) * b.vref, b.t_settle, b.slew1, tau1, b.tau_rc1) / b.vref

@@ -5,7 +5,10 @@
     thermal:  S_w (pi/2) beta GBW, the OTA's white density through the closed
               loop's noise bandwidth (design review S6); an estimate
     flicker:  white noise shaped to the .noise spectrum's power law,
-              S(f) = kf/f (f0/f)^(x - 1) with f0 = 100 Hz, one-sided
+              S(f) = kf/f (f0/f)^(x - 1) with f0 = 100 Hz, one-sided;
+              chopped (CHOP = 1) it is multiplied by (-1)^n, which moves it
+              to fs/2: an estimate, since no transistor bench can show
+              chopped flicker
 """
 
 from __future__ import annotations
@@ -38,6 +41,11 @@ def flicker(rng, n: int, kf: float, fs: float, slope: float = 1.0, f0: float = 1
     return np.fft.irfft(spec * shape, n)
 
 
+def chopped(x: np.ndarray) -> np.ndarray:
+    """x[n] (-1)^n: straight in the first cycle after reset, crossed in the next."""
+    return x * np.where(np.arange(x.size) % 2 == 0, 1.0, -1.0)
+
+
 def sampling1(b: Blocks) -> float:
     """Differential kT/C variance (V^2) a clock of Cs1, input-referred."""
     if math.isinf(b.cs1):
@@ -48,7 +56,8 @@ def sampling1(b: Blocks) -> float:
 def int1_noise(b: Blocks, n: int, rng) -> np.ndarray:
     var = sampling1(b) + thermal(b.ota1_white, b.ugf1_hz)
     white = rng.standard_normal(n) * math.sqrt(var)
-    return (white + flicker(rng, n, b.ota1_kf, b.fclk, b.ota1_fexp)) / b.vref
+    pink = flicker(rng, n, b.ota1_kf, b.fclk, b.ota1_fexp)
+    return (white + (chopped(pink) if b.chop else pink)) / b.vref
 
 
 def int2_noise(b: Blocks, n: int, rng) -> np.ndarray:

@@ -26,15 +26,14 @@ from cayds.spectrum import hann_spectrum, sfdr, sndr
 
 from .blocks import Blocks
 from .loop import run
-from .report import (BAND_HZ, BIN, CINT_OVER_CS, LEVEL, N_FFT, SEED, blocks_from_json,
-                     spectrum_figures, tone)
+from .report import (BAND_HZ, BIN, CINT_OVER_CS, FIT_DBFS, LEVEL, LEVELS_DBFS, N_FFT, SEED,
+                     blocks_from_json, dynamic_range, level_sweep, spectrum_figures, tone)
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 OUT = Path("doc/records")
 N_LONG = 2 ** 20
 BIN_LONG = BIN * N_LONG // N_FFT                 # 296: still 282 Hz
 FIRST_23HZ = 3 * N_LONG // N_FFT                 # 24: 22.9 Hz
-LEVELS_DBFS = np.arange(-100, 1, 5)              # sine amplitude 10^(L/20) Vref
 DC_N = 500                                       # decisions a window
 DC_INPUTS = np.round(np.arange(-18, 19) * 0.05, 2)
 DPI = 100
@@ -106,16 +105,6 @@ def worst_corner(runs: Path) -> tuple[str, float, list[str]]:
         raise RunMissing(f"no model run in {runs} left blocks")
     corner = min(sndrs, key=sndrs.get)
     return corner, sndrs[corner], failed
-
-
-def zero_crossing(levels, sndrs) -> tuple[float, str]:
-    """The level where SNDR crosses 0 dB below its peak, and how it was found."""
-    k = int(np.argmax(sndrs))
-    for i in range(k, 0, -1):
-        if sndrs[i - 1] <= 0 < sndrs[i]:
-            l0, l1, s0, s1 = levels[i - 1], levels[i], sndrs[i - 1], sndrs[i]
-            return l0 + (l1 - l0) * -s0 / (s1 - s0), "interpolated"
-    return levels[0] - sndrs[0], "extrapolated"
 
 
 def utc_date() -> str:
@@ -209,8 +198,8 @@ def spectra(runs: Path) -> int:
     return 0 if len(curves) == len(CORNERS) else 1
 
 
-def sweep(b: Blocks) -> list[float]:
-    return [spectrum_figures(b, N_FFT, BIN, 10 ** (lv / 20), SEED)[0] for lv in LEVELS_DBFS]
+def mode(b: Blocks) -> str:
+    return "chopped" if b.chop else "unchopped"
 
 
 def dc_errors(b: Blocks) -> list[float]:
@@ -234,18 +223,19 @@ def linearity(runs: Path) -> int:
     levels = [float(x) for x in LEVELS_DBFS]
     rows, dc_rows, summary, sweeps, errors = [], [], [], {}, {}
     for corner, (b, folder) in found.items():
-        s = sweep(b)
-        l0, how = zero_crossing(levels, s)
-        k = int(np.argmax(s))
-        summary.append(f"{corner}: dynamic range {levels[k] - l0:.1f} dB; peak sndr {s[k]:.2f} dB "
-                       f"at {levels[k]:.0f} dBFS; 0 dB at {l0:.1f} dBFS ({how}); blocks {folder}")
-        rows += [[corner, f"{lv:.0f}", f"{x:.2f}"] for lv, x in zip(levels, s)]
+        s, s0 = level_sweep(b), level_sweep(b.with_(chop=False))
+        dr, peak, l0 = dynamic_range(levels, s)
+        dr0 = dynamic_range(levels, s0)[0]
+        summary.append(f"{corner}: dynamic range {dr:.1f} dB ({mode(b)}; unchopped {dr0:.1f} dB); "
+                       f"peak sndr {max(s):.2f} dB at {peak:.0f} dBFS; 0 dB at {l0:.1f} dBFS; "
+                       f"blocks {folder}")
+        rows += [[corner, f"{lv:.0f}", f"{x:.2f}", f"{y:.2f}"] for lv, x, y in zip(levels, s, s0)]
         e = dc_errors(b)
         dc_rows += [[corner, f"{u:.2f}", f"{u + x:.6f}", f"{x:.6f}"] for u, x in zip(DC_INPUTS, e)]
         worst_dc = int(np.argmax(np.abs(e)))
         summary.append(f"{corner}: worst corrected-mean error {e[worst_dc]:+.6f} at u = "
                        f"{DC_INPUTS[worst_dc]:+.2f} (-0.9 to +0.9)")
-        sweeps[corner], errors[corner] = s, e
+        sweeps[corner], errors[corner] = (s, s0), e
         print("\n".join(summary[-2:]))
     which = (f"tt and {worst}, the worst corner by sndr" if worst != "tt"
              else "tt, also the worst corner by sndr")
@@ -255,12 +245,14 @@ def linearity(runs: Path) -> int:
         f"corners: {which}; sndr at 2^17, -6 dBFS, of {worst}: {worst_sndr:.2f} dB",
         f"sndr: {N_FFT} decisions from reset, sine coherent in bin {BIN}, amplitude 10^(level/20) Vref, "
         f"seed {SEED}; past full scale the loop overloads and the points stay as they came",
-        "dynamic range = peak level - zero level: peak level, the level of the largest sndr; zero level, "
-        "where sndr crosses 0 dB below the peak, linearly interpolated between the points either side, "
-        "or if no point below the peak is at or under 0 dB, extrapolated 1 dB/dB from the lowest "
-        "level"] + summary)
+        "sndr_db in the blocks' mode (chopped: OTA1's flicker times (-1)^n, an estimate), "
+        "sndr_nochop_db the same blocks unchopped",
+        "dynamic range = peak level - zero level (model.report.dynamic_range): peak level, the level "
+        f"of the largest sndr; zero level, where a line fitted to sndr over {FIT_DBFS[0]}..{FIT_DBFS[1]} "
+        "dBFS crosses 0 dB"] + summary)
     OUT.mkdir(parents=True, exist_ok=True)
-    write_csv(OUT / "linearity.csv", head, ["corner", "level_dbfs", "sndr_db"], rows)
+    write_csv(OUT / "linearity.csv", head, ["corner", "level_dbfs", "sndr_db", "sndr_nochop_db"],
+              rows)
     dc_head = header("linearity", [
         f"corners: {which}",
         f"corrected mean (cayds.mean.windows, Cint1/Cs1 = {CINT_OVER_CS:g}) of one window of {DC_N} "
@@ -268,8 +260,10 @@ def linearity(runs: Path) -> int:
         f"seed {SEED}"] + [x for x in summary if "corrected" in x])
     write_csv(OUT / "linearity_dc.csv", dc_head, ["corner", "u", "corrected_mean", "error"], dc_rows)
     plt, fig, (ax1, ax2) = figure(2)
-    for corner in found:
-        ax1.plot(levels, sweeps[corner], "o-", ms=3, lw=1, label=corner)
+    for k, (corner, (b, _)) in enumerate(found.items()):
+        ax1.plot(levels, sweeps[corner][0], "o-", ms=3, lw=1, color=f"C{k}", label=f"{corner}, {mode(b)}")
+        if b.chop:
+            ax1.plot(levels, sweeps[corner][1], ":", lw=1, color=f"C{k}", label=f"{corner}, unchopped")
         ax2.plot(DC_INPUTS, np.array(errors[corner]) * 1e3, "o-", ms=3, lw=1, label=corner)
     ax1.axhline(0, color="0.5", lw=0.5)
     ax1.set_xlabel("input level (dBFS)")

@@ -1,4 +1,8 @@
-"""The model's figures from a set of blocks: spectrum, means, noise terms."""
+"""The model's figures from a set of blocks: spectrum, dynamic range, means, noise terms.
+
+The blocks' mode (chop) is the mode of sndr_db, sfdr_db, dr_db and the means;
+sndr_nochop_db and dr_nochop_db run the same blocks unchopped.
+"""
 
 from __future__ import annotations
 
@@ -24,6 +28,8 @@ BAND_HZ = 1e3
 OSR = 500
 DC_WINDOW = 100        # decisions a dcmean window
 DC_INPUTS = {"m05": -0.5, "p03": 0.3, "p05": 0.5}
+LEVELS_DBFS = tuple(range(-100, 1, 5))   # sine amplitude 10^(L/20) Vref
+FIT_DBFS = (-80, -20)                    # the straight line's span
 
 
 def tone(n: int = N_FFT, bin_: int = BIN, level: float = LEVEL) -> np.ndarray:
@@ -34,6 +40,26 @@ def spectrum_figures(b: Blocks, n: int = N_FFT, bin_: int = BIN, level: float = 
                      seed: int = SEED) -> tuple[float, float]:
     v = run(tone(n, bin_, level), b, seed).v
     return (sndr(v, b.fclk, bin_, BAND_HZ), sfdr(v, b.fclk, bin_, BAND_HZ))
+
+
+def level_sweep(b: Blocks, levels=LEVELS_DBFS, n: int = N_FFT) -> list[float]:
+    """SNDR (dB) at each level (dBFS), as sndr_db measures it."""
+    return [spectrum_figures(b, n, BIN, 10 ** (lv / 20), SEED)[0] for lv in levels]
+
+
+def dynamic_range(levels, sndrs, fit=FIT_DBFS) -> tuple[float, float, float]:
+    """(DR, peak level, zero level) in dB and dBFS: the level of the largest SNDR
+    less the level where the line fitted to SNDR against level over fit crosses 0 dB."""
+    levels, sndrs = np.asarray(levels, float), np.asarray(sndrs, float)
+    span = (levels >= fit[0]) & (levels <= fit[1])
+    if np.count_nonzero(span) < 2:
+        raise ValueError(f"fewer than two levels in {fit[0]}..{fit[1]} dBFS")
+    slope, at0 = np.polyfit(levels[span], sndrs[span], 1)
+    if not slope > 0:
+        raise ValueError(f"SNDR against level falls over {fit[0]}..{fit[1]} dBFS")
+    peak = float(levels[int(np.argmax(sndrs))])
+    zero = float(-at0 / slope)
+    return peak - zero, peak, zero
 
 
 def dc_means(b: Blocks, seed: int = SEED) -> dict[str, float]:
@@ -52,8 +78,13 @@ def inband_terms(b: Blocks) -> dict[str, float]:
 
 
 def figures(b: Blocks) -> dict[str, float]:
+    plain = b.with_(chop=False)
     s, f = spectrum_figures(b)
-    out = {"sndr_db": s, "sfdr_db": f}
+    s0 = spectrum_figures(plain)[0]
+    dr, peak, zero = dynamic_range(LEVELS_DBFS, level_sweep(b))
+    out = {"sndr_db": s, "sfdr_db": f, "sndr_nochop_db": s0, "chop_gain_db": s - s0,
+           "dr_db": dr, "dr_peak_dbfs": peak, "dr_zero_dbfs": zero,
+           "dr_nochop_db": dynamic_range(LEVELS_DBFS, level_sweep(plain))[0]}
     out.update({f"mean_{k}": m for k, m in dc_means(b).items()})
     out.update(inband_terms(b))
     return out

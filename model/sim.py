@@ -3,13 +3,15 @@
 Each deck is a project bench (or one of model/decks) run again here, with
 $SIGNOFF_HEADER (models, temperature, corner parameters) and $SIGNOFF_NETLIST
 (the listed leaf cells, the drawn ones extracted) in place of signoff's own
-preparation: benches share no results.
+preparation, and its post script after it as signoff runs it (from the
+project's root, SIGNOFF_DIR the deck's folder): benches share no results.
 """
 
 from __future__ import annotations
 
 import os
 import re
+import shlex
 import subprocess
 from pathlib import Path
 
@@ -58,8 +60,22 @@ def figures(log: str) -> dict[str, float]:
     return found
 
 
-def run_deck(deck: str, folder: Path, need: list[str]) -> dict[str, float]:
-    """Run ROOT/deck in folder; return its figures, every name in need present."""
+def run_post(post: str, folder: Path, log: Path) -> str:
+    """The post script's output (appended to log); SimError if it fails."""
+    env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()))
+    done = subprocess.run(shlex.split(post), cwd=ROOT, env=env, capture_output=True,
+                          text=True, timeout=600)
+    with open(log, "a") as out:
+        out.write(f"\n* post: {post}\n{done.stdout}{done.stderr}")
+    if done.returncode != 0:
+        why = (done.stderr.strip().splitlines() or [""])[-1]
+        raise SimError(f"post {post}: exited {done.returncode}: {why} (see {log})")
+    return done.stdout
+
+
+def run_deck(deck: str, folder: Path, need: list[str], post: str | None = None) -> dict[str, float]:
+    """Run ROOT/deck in folder, then its post script if any; return the figures,
+    every name in need present."""
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     path = ROOT / deck
@@ -77,6 +93,8 @@ def run_deck(deck: str, folder: Path, need: list[str]) -> dict[str, float]:
     bad = [l for l in text.splitlines() if re.match(r"^\s*error", l, re.IGNORECASE)]
     if bad:
         raise SimError(f"{deck}: {bad[0].strip()} (see {log})")
+    if post:
+        text += run_post(post, folder, log)
     got = figures(text)
     missing = [n for n in need if n not in got]
     if missing:

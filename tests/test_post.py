@@ -77,3 +77,63 @@ def test_step_settling_of_a_known_exponential():
     assert step == pytest.approx(0.4, abs=1e-9)
     assert settle == pytest.approx(tau * np.log(1000), rel=1e-3)
     assert slew == pytest.approx(tau * np.log(10), rel=1e-3)
+
+
+def test_x1_residual_in_pairs_ignores_the_chop_square_wave():
+    """An ideal loop whose x1 carries +-1 mV at fs/2 (a chopped offset): the
+    per-cycle residual sees 2 mV steps, the residual over pairs sees none."""
+    from cayds.mean import ideal_loop
+    from cayds.post.dcmean import x1_residual
+    loop = ideal_loop(0.3, 100)
+    square = 1e-3 * (-1.0) ** np.arange(101)
+    x1 = loop.x1 + square
+    u = np.full(100, 0.3)
+    assert np.max(np.abs(x1_residual(x1, loop.v, u, chopped=False))) == pytest.approx(2e-3)
+    assert np.max(np.abs(x1_residual(x1, loop.v, u, chopped=True))) < 1e-12
+    # an error of 1e-4 in one step shows in both
+    x1[51:] += 1e-4
+    assert np.max(np.abs(x1_residual(x1, loop.v, u, chopped=True))) == pytest.approx(1e-4)
+
+
+def offset_record(drifts, ch_stuck=False, period=1e-6, vdd=1.8):
+    """Two resets (RSTI falls at cycles 2 and 22), D = 0, 1, 1, 0 from each,
+    x1 ramping by drift V a cycle plus the pattern's steps, CH toggling in the
+    first run and low in the second."""
+    t = np.arange(0, 40e-6, 5e-9)
+    cyc = np.floor(t / period).astype(int)
+    clk = np.where((t % period) < period / 2, vdd, 0.0)
+    rsti = np.where((cyc < 2) | ((cyc >= 19) & (cyc < 22)), vdd, 0.0)
+    pattern = np.array([0, 1, 1, 0])
+    start = np.where(cyc >= 22, 22, 2)
+    d = np.where(rsti > 0, 0.0, vdd * pattern[(cyc - start) % 4])
+    ch = np.where((cyc < 19) & (cyc >= 2) & (not ch_stuck), vdd * ((cyc - 2) % 2 == 0), 0.0)
+    ideal = {0: 0.0, 1: 0.225, 2: 0.0, 3: -0.225}
+    k = cyc - start
+    drift = np.where(cyc >= 22, drifts[1], drifts[0])
+    x1 = np.where(rsti > 0, 0.0, np.vectorize(ideal.get)(k % 4) + drift * k)
+    return Record("tt", ["t", "clkv", "dv", "x1", "rstiv", "chv"],
+                  np.column_stack([t, clk, d, x1, rsti, ch]), {}, "case")
+
+
+def test_int1_offset_reads_drift_over_a1_and_cycles():
+    from cayds.post.int1_offset import drift_offsets
+    out = drift_offsets(offset_record((25e-6, -100e-6)), 0.9)
+    assert out["chop"][0] == pytest.approx(100e-6, rel=1e-9)
+    assert out["nochop"][0] == pytest.approx(-400e-6, rel=1e-9)
+    assert out["chop"][1] == 0 and out["nochop"][1] == 0
+    stuck = drift_offsets(offset_record((0, 0), ch_stuck=True), 0.9)
+    assert stuck["chop"][1] == 15
+
+
+def test_int1_offset_refuses_a_wrong_pattern_and_one_reset():
+    from cayds.post.int1_offset import drift_offsets
+    rec = offset_record((0, 0))
+    data = rec.data.copy()
+    col = rec.columns.index("dv")
+    data[:, col] = np.where(data[:, col] > 0, 0.0, 1.8)
+    with pytest.raises(InputError):
+        drift_offsets(Record("tt", rec.columns, data, {}, "case"), 0.9)
+    data = rec.data.copy()
+    data[:, rec.columns.index("rstiv")] = np.where(rec.data[:, 0] < 2e-6, 1.8, 0.0)
+    with pytest.raises(InputError):
+        drift_offsets(Record("tt", rec.columns, data, {}, "case"), 0.9)

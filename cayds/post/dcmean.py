@@ -1,5 +1,7 @@
-"""Post script of the dcmean benches: corrected means, loop checks, common modes."""
+"""Post script of the dcmean benches: corrected means, loop checks, common modes;
+its run reader serves the other modulator benches (dcmean_swap, overload)."""
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -12,9 +14,8 @@ CINT_OVER_CS = 4.0
 A1, A2, B2 = 0.25, 0.5, 0.5   # the loop's coefficients
 N = 100              # decisions a window
 WINDOWS = {"m05": -0.5, "p03": 0.3, "p05": 0.5}
-COLUMNS = ["clkv", "dv", "x1", "x2", "enh", "enl", "p2d", "x1cm", "x2cm", "rsti"]
+COLUMNS = ["clkv", "dv", "x1", "x2", "enh", "enl", "p2d", "x1cm", "x2cm", "rsti", "chv", "swv"]
 READ_BEFORE = 5e-9   # s: states read this long before a phase ends
-
 
 
 def first_free_cycle(t, rsti, clk_falls, half: float, source: str) -> int:
@@ -33,26 +34,60 @@ def first_free_cycle(t, rsti, clk_falls, half: float, source: str) -> int:
     return int(np.sum(clk_falls < release))
 
 
-def main() -> int:
-    folder = Path(env("SIGNOFF_DIR"))
-    corner = env("SIGNOFF_CORNER")
+class Run(NamedTuple):
+    """A modulator run from its first free cycle: decisions d (0/1) and states
+    x1, x2 (V) at every phase-1 end, those ends' times, and whether OTA1 was
+    chopped (CH toggling at every phase-1 end of the run)."""
+
+    rec: object
+    first: int
+    ends: np.ndarray
+    d: np.ndarray
+    x1: np.ndarray
+    x2: np.ndarray
+    chopped: bool
+
+
+def read_run(folder: Path, cycles: int) -> Run:
+    """mod.dat of a modulator bench with `cycles` decisions from the first free
+    cycle, and one state more (R9)."""
     vdd = float(env("SIGNOFF_VDD"))
-    vref = float(env("SIGNOFF_VREF"))
-    vcm = float(env("SIGNOFF_VCM"))
-    rec = read_wrdata(folder / "dcmean.dat", COLUMNS, corner)
+    rec = read_wrdata(folder / "mod.dat", COLUMNS, env("SIGNOFF_CORNER"))
     t = rec["t"]
     half = vdd / 2
     # phase 1 is CLK high: its end is the CLK fall; read just before it,
     # while int1 holds x1 and the latch holds D
     falls = edges(t, rec["clkv"], half, rising=False)
     first = first_free_cycle(t, rec["rsti"], falls, half, rec.source)
-    need = first + 3 * N + 1
+    need = first + cycles + 1
     if falls.size < need:
         raise InputError(f"{rec.source}: {falls.size} phase-1 ends, the windows need {need}")
     ends = falls[:need] - READ_BEFORE
     d = (sample_at(t, rec["dv"], ends) > half).astype(int)
-    x1 = sample_at(t, rec["x1"], ends)
-    x2 = sample_at(t, rec["x2"], ends)
+    ch = sample_at(t, rec["chv"], ends[first:]) > half
+    return Run(rec, first, ends, d, sample_at(t, rec["x1"], ends), sample_at(t, rec["x2"], ends),
+               bool(np.all(ch[1:] != ch[:-1])))
+
+
+def x1_residual(x1v, v, u, chopped: bool) -> np.ndarray:
+    """x1's residual from x1[n+1] = x1[n] + a1 (u[n] - v[n]), in Vref; chopped,
+    over pairs of cycles, so that the square wave at fs/2 does not count
+    (review C4): x1[n+2] - x1[n] - a1 (u[n] + u[n+1] - v[n] - v[n+1])."""
+    k = 2 if chopped else 1
+    n = v.size - k + 1
+    step = sum(u[j:j + n] - v[j:j + n] for j in range(k))
+    return x1v[k:k + n] - x1v[:n] - A1 * step
+
+
+def main() -> int:
+    folder = Path(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
+    half = float(env("SIGNOFF_VDD")) / 2
+    vref = float(env("SIGNOFF_VREF"))
+    vcm = float(env("SIGNOFF_VCM"))
+    rec, first, ends, d, x1, x2, chopped = read_run(folder, 3 * N)
+    t = rec["t"]
+    need = ends.size
     bounds = [(first + k * N, N) for k in range(3)]
     # decisions of cycles 0..301 and states of cycles 0..302: N + 1 states a window
     means = windows(d[:-1], x1, bounds, CINT_OVER_CS, vref)
@@ -84,7 +119,7 @@ def main() -> int:
     span = slice(first, first + 3 * N)
     u = np.concatenate([np.full(N, x) for x in WINDOWS.values()])
     vs, x1v, x2v = v[span], x1 / vref, x2 / vref
-    e1 = x1v[first + 1:first + 3 * N + 1] - x1v[span] - A1 * (u - vs)
+    e1 = x1_residual(x1v[first:first + 3 * N + 1], vs, u, chopped)
     e2 = x2v[first + 1:first + 3 * N + 1] - x2v[span] - A2 * (x1v[span] - B2 * vs)
     # the first decision after reset is forced to -1 in the comparator, whatever x2 is
     free = slice(first + 1, first + 3 * N)
@@ -103,6 +138,7 @@ def main() -> int:
         dev = np.abs(sample_at(t, rec[name], phase_ends) - vcm)
         print(f"{name[:2]}_cm_max_mv = {np.max(dev) * 1e3:.3f}")
     print(f"first_d = {d[first]}")
+    print(f"chopped = {int(chopped)}")
     print(f"first_cycle = {first}")
     print(f"x1_max = {np.max(np.abs(x1[first:])):.4f}")
     print(f"x2_max = {np.max(np.abs(x2[first:])):.4f}")

@@ -13,14 +13,14 @@ VON outn 0 {vcm}
 * ---- sc1 in phase 1 and in phase 2 (P1 P1B P1D P1DB P2 P2B P2D P2DB)
 VS11 s11 0 dc {vcm} ac 1
 XS11 vcm vcm bp11 bn11 s11 vcm outp outn cmc cmc vcm
-+ hi lo hi lo lo hi lo hi lo hi vdd 0 cayds_sc1
++ hi lo hi lo lo hi lo hi lo hi lo hi vdd 0 cayds_sc1
 VS12 s12 0 dc {vcm} ac 1
 XS12 vcm vcm vcm vcm s12 vcm outp outn cmc cmc vcm
-+ lo hi lo hi hi lo hi lo lo hi vdd 0 cayds_sc1
++ lo hi lo hi lo hi hi lo hi lo lo hi vdd 0 cayds_sc1
 VS13 s13 0 dc {vcm}
 VB13 b13 0 dc {vcm} ac 1
 XS13 vcm vcm b13 vcm s13 vcm outp outn cmc cmc vcm
-+ lo hi lo hi hi lo hi lo lo hi vdd 0 cayds_sc1
++ lo hi lo hi lo hi hi lo hi lo lo hi vdd 0 cayds_sc1
 * ---- sc2 likewise, and C2b from BPP in phase 2
 VS21 s21 0 dc {vcm} ac 1
 XS21 vcm vcm bp21 bn21 s21 vcm outp outn cmc cmc vcm

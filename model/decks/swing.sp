@@ -7,7 +7,7 @@ VX vx 0 0
 IR vdd ib {ibias}
 XB ib ib1 ib2 vdd 0 cayds_bias
 * ---- OTA1
-XA inpa inna outpa outna cmca vbca ib1 vdd 0 cayds_ota1
+XA inpa inna outpa outna cmca vbca ib1 0 vdd vdd 0 cayds_ota1
 BXA1 outpa fba1 V = v(vx)
 BXA2 fba2 outna V = v(vx)
 RA1 fba1 inna 1m

@@ -310,3 +310,34 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   The noise charge sampled there moves whole into Cint1, so the model takes
   2 kT Ctop / Cs1^2 + 2 kT / Cs1 (differential) a clock: 0.9 dB more than
   4 kT / Cs1.
+
+## OTA1 chopped (stage 4)
+
+- The input chopper's switches cannot be both small and fast at ss_cold.
+  At 0.9 V, 1.62 V, -40 C the LVT NMOS of a gate is nearly off (n 8 p 1
+  reads 10.8 kOhm, n 4 p 4 5.7 kOhm): the PMOS carries the current, so the
+  3 kOhm budget needs p 8/0.35 (n 4/0.15 p 8/0.35: 2.95 kOhm, scratch
+  sweep of `cayds_chop`). Its channel alone is about 24 fF; the four
+  switches load each input with about 51 fF on the schematic (`ota1_ac` beta
+  0.672 -> 0.661 at tt) and about 90 fF extracted with the longer gate wiring
+  (0.667 -> 0.648), against a 30 fF budget. Kept: every loop row holds.
+- The choppers cost 0.2 MHz of GBW (10.0 -> 9.8, tt, schematic) and 1.7 deg
+  at ff_cold (68.3 -> 66.6), where the drawn core had only 2.4 deg to spare.
+  Fix: Rz's device MRP/MRN w 2.8 -> 2.2 (Rz gm6 about 1.9 at tt, 4.2 at
+  ss_cold): the zero moves into the left half-plane below p2; ff_cold
+  66.6 -> 73.0 deg and tt GBW 9.8 -> 10.3 MHz (schematic); Cc unchanged, so
+  the slew stays.
+- `ota1_ac` printed pm_p1_deg = 432.8 in the crossed state (extracted, tt).
+  Cause: cph unwraps from T's phase at 1 Hz, which rounds to +180 or -180 by
+  state. Fix: margins brought into -180..180.
+- Drawing the chopper rows broke DRC with LU.2 and LU.3 (diffusion over 15 um
+  from a tap) and moved the mirror row's OUTN track off CCN's plate. Fix: a
+  p-tap strip below the chopper NMOS, an n-tap strip above its PMOS, CCN
+  placed from that track.
+- `ota1_cm` read 22 % at ss_cold on the first extraction (0.2 % at HEAD,
+  0 % on the schematic). Cause: the automatic metal3 column order put D1N
+  beside Y and IB (D1N-Y 11.8 fF against D1P-Y 5.4 fF, D1N-IB 5.3 fF), so the
+  differential kick of the common-mode step reached the inner loop from one
+  side. Fix: the differential columns mirrored about the pair's axis
+  (`CENTRE` in `layout/ota1.py`), the CM-loop nets beyond the supplies:
+  D1N-Y 6.9 / D1P-Y 5.5 fF, 3.2 % at ss_cold.
