@@ -11,6 +11,7 @@ CAYDS int1_offset: int1's input-referred offset, chopped and unchopped
 .include cells/cayds_inv.spice
 .include cells/cayds_nor2.spice
 .include cells/cayds_nand2.spice
+.include cells/cayds_nand3.spice
 .include cells/cayds_clkgen.spice
 .include cells/cayds_bias.spice
 .include cells/cayds_dac.spice
@@ -47,9 +48,10 @@ XDAC d p2d p2db rsti vrefp vrefn bp1p bp1n bp2p bp2n vdd 0 cayds_dac
 * int2's C2a on x1 and C2b on the DAC, as in the modulator
 XS2 x1p x1n bp2p bp2n vcm vcm vcm vcm vcm vcm vcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_sc2
 .param tstop={t0+38.5*tper+20n}
-* reltol 1e-4 and Gear, as int1_step: 100 uV of offset is 400 uV of drift
-.options reltol=1e-4 abstol=1e-14 chgtol=1e-17 method=gear
-.tran 1n {tstop} 0 5n
+* Gear at reltol 3e-4: 1e-4 reads within 1 uV (tt) at twice the time;
+* the default loses CH toggles in the flip-flop
+.options reltol=3e-4 abstol=1e-14 chgtol=1e-17 method=gear
+.tran 1n {tstop} 0 10n
 .control
 set num_threads=1
 save v(clk) v(d) v(x1p) v(x1n) v(rsti) v(ch)

@@ -9,6 +9,7 @@ CAYDS int1_step: first-integrator settling of a 0.4 V differential step
 .include cells/cayds_inv.spice
 .include cells/cayds_nor2.spice
 .include cells/cayds_nand2.spice
+.include cells/cayds_nand3.spice
 .include cells/cayds_clkgen.spice
 .include cells/cayds_bias.spice
 .include cells/cayds_dac.spice

@@ -7,6 +7,7 @@ CAYDS int1_switch: int1's 0.4 V step with real against ideal switches (R3)
 .include cells/cayds_inv.spice
 .include cells/cayds_nor2.spice
 .include cells/cayds_nand2.spice
+.include cells/cayds_nand3.spice
 .include cells/cayds_clkgen.spice
 .include cells/cayds_bias.spice
 .include benches/int1_wires.inc

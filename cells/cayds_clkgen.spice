@@ -2,7 +2,7 @@
 * phase's late outputs; sizes from sizing/tables/delay ("inv X1 100f/2n":
 * size, load, input slew). RSTI: RST through two set flip-flops.
 * P1DS/P1DX: P1D gated by SW taken at the CLK rise; CH: toggled at each
-* rise of P1, low while RSTI or while the CHOP taken in reset is low.
+* fall of P2D, low while RSTI or while the CHOP taken in reset is low.
 .subckt cayds_clkgen CLK RST CHOP SW P1 P1B P1D P1DB P2 P2B P2D P2DB
 + P1DS P1DSB P1DX P1DXB CH CHB RSTI RSTIB VDD VSS
 
@@ -39,7 +39,7 @@ XG3X D2A SWX D3X VDD VSS cayds_nand2 wn=1.68 wp=1.68
 XI4S D3S D4S VDD VSS cayds_inv wn=0.84 wp=1.68
 XI4X D3X D4X VDD VSS cayds_inv wn=0.84 wp=1.68
 * X4 into two input switches (n 8/0.15 ~30 fF, p 16/0.35 ~110 fF) + 50 fF
-* wire: tr 0.9 ns ssc at 160 fF
+* wire: 10-90 % 0.41 ns at ss_cold (clkgen)
 XP1DS D3S P1DS VDD VSS cayds_inv wn=1.68 wp=3.36
 XP1DSB D4S P1DSB VDD VSS cayds_inv wn=1.68 wp=3.36
 XP1DX D3X P1DX VDD VSS cayds_inv wn=1.68 wp=3.36
@@ -90,18 +90,20 @@ XL2 L1 L2 VDD VSS cayds_inv wn=0.42 wp=0.84
 XL3 L2 L3 VDD VSS cayds_inv wn=0.42 wp=0.84
 XLF L3 L1 QB Q2 VDD VSS cayds_clkgen_tgs
 * toggle held (CH low) while RSTI or CHOP taken low; released ~1 ns after
-* the CLK rise, >= 5 ns before P1 rises: no race with its clock
+* the CLK rise, before P2D falls and clocks it
 XTSB Q2 L2 TSB VDD VSS cayds_nor2 wn=0.42 wp=1.68
 XTS TSB TS VDD VSS cayds_inv wn=0.42 wp=0.84
 
-* -- CH: toggle flip-flop clocked by P1's rise (after P2D's fall, by the loop)
-XTC1 P1 TCB VDD VSS cayds_inv wn=0.42 wp=0.84
+* -- CH: toggle flip-flop clocked by P2D's fall, the edge that starts
+*    phase 1: int1 holds, Cs1 and C2a are off OTA1 (at P1's rise C2a's
+*    charge drew the chop into x1: a leak of 0.6 % a cycle, design notes)
+XTC1 P2DB TCB VDD VSS cayds_inv wn=0.42 wp=0.84
 XTC2 TCB TCK VDD VSS cayds_inv wn=0.42 wp=0.84
 * QT = not CH, set while TS; D = CQ1 = CH
 XFT CQ1 QT TCK TCB TS TSB VDD VSS cayds_clkgen_dffs
 XTQ1 QT CQ1 VDD VSS cayds_inv wn=0.84 wp=1.68
 XTQ2 CQ1 CQ2 VDD VSS cayds_inv wn=0.84 wp=1.68
-* X4 into both choppers' gates (~0.1 pF) and wire: tr <= 1 ns ssc at 0.2 pF
+* X4 into both choppers' gates (~0.1 pF) and 50 fF wire: 0.41 ns at ss_cold
 XCH CQ2 CH VDD VSS cayds_inv wn=1.68 wp=3.36
 XCHB CQ1 CHB VDD VSS cayds_inv wn=1.68 wp=3.36
 .ends cayds_clkgen

@@ -341,3 +341,44 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   side. Fix: the differential columns mirrored about the pair's axis
   (`CENTRE` in `layout/ota1.py`), the CM-loop nets beyond the supplies:
   D1N-Y 6.9 / D1P-Y 5.5 fF, 3.2 % at ss_cold.
+
+## Clock generator's gated phases and CH (stage 4)
+
+- The gated phases rose too soon. Symptom: `clkgen` at ff_cold (schematic)
+  read early_late_min 1.507 ns against the 1.5 ns row, P1 rise to P1DS rise
+  (P1D 1.65 ns). Cause: P1DS and P1DX come from X4 drivers into about 160 fF
+  of input switches, faster than P1D's X8 into 0.3 pF. Fix: P1's delay caps
+  145 -> 162 fF (P2's unchanged); 1.675 ns at ff_cold, CLK to P2D 22.9 ns at
+  ss_cold.
+- Waiting for the gated phases lengthened the non-overlap. Symptom:
+  nonoverlap_12 up to 9.95 ns at ss_cold (row <= 10). Cause: P2's NOR now
+  waits for a NAND3 of P1DB, P1DSB and P1DXB, about 0.3 ns more at ss_cold.
+  Fix: P2's non-overlap cap 558 -> 538 fF: 3.21..9.68 ns. The planted fault
+  `clkgen_overlap.patch` named the old XNB/XCNB lines and needs its second
+  hunk rewritten.
+- `clkgen` first counted every CH toggle as a miss at 0.1 ns steps (none at
+  1 ns). Cause: the crossings in a window were read as mean x length, which
+  gives 0.99999... and failed an exact comparison. Fix: counts compared
+  within 0.5.
+- `clkgen` over 30 us took 5.3 minutes at tt; at 0.5 or 1 ns maximum step
+  the edges read 0.91 and 1.28 ns for 0.67 ns (trapezoidal steps across the
+  edges), so the step stays 0.1 ns and the run was cut to 20.5 us (three
+  resets, 20 cycles), 3.6 to 4.0 minutes a corner.
+- CH toggled at P1's rise, and int1 leaked. Symptom: the first chopped
+  `dcmean` at tt (schematic, 24 December 2026) read -0.49379, 0.29646 and
+  0.49388, all about 1.2 % short of the input, with mod_x1_step at 0.00514
+  Vref (pairs of cycles); `dcmean_swap` and `overload` read short alike. A
+  least-squares fit of x1's step over the run gave a leak of 0.65 % of x1 a
+  cycle (OTA1's gain accounts for about 0.02 %). Cause: the chopper swapped
+  1 to 2 ns after P1's rise, while P1D joined C2a to x1 and OTA1 was
+  supplying C2a's charge: the swap of OTA1's state then carried a part of
+  x1 into the summing nodes each cycle. Fix: CH's flip-flop is clocked by
+  P2D's fall, where int1 holds and nothing loads it (the plan's edge): a
+  62-cycle run at u = +0.5 (tt, schematic) fitted a leak of 0.016 % and read
+  0.49986 corrected, against 0.6 % and 0.49390 with the P1 clock. `clkgen`
+  at all four corners: CH moves 0.36 (ff_cold) to 0.91 ns (ss_cold) after
+  P2D falls and toggles from the release cycle on.
+- `int1_offset` lost CH toggles at the default reltol (14 of 16 cycles
+  missed at tt, schematic): the flip-flop's transmission-gate latches need
+  a tighter tolerance. Gear at reltol 3e-4 reads within 1 uV of 1e-4 (-6.4
+  against -7.3 uV chopped, tt) in 3.8 against 7.7 minutes.
