@@ -48,9 +48,10 @@ XDAC d p2d p2db rsti vrefp vrefn bp1p bp1n bp2p bp2n vdd 0 cayds_dac
 * int2's C2a on x1 and C2b on the DAC, as in the modulator
 XS2 x1p x1n bp2p bp2n vcm vcm vcm vcm vcm vcm vcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vdd 0 cayds_sc2
 .param tstop={t0+38.5*tper+20n}
-* Gear at reltol 3e-4: 1e-4 reads within 1 uV (tt) at twice the time;
-* the default loses CH toggles in the flip-flop
-.options reltol=3e-4 abstol=1e-14 chgtol=1e-17 method=gear
+* Gear at reltol 3e-4: within 1 uV of 1e-4 (tt, schematic), within 2 uV
+* of tighter abstol and chgtol (tt, extracted) in half the time; the
+* default reltol loses CH toggles in the flip-flop
+.options reltol=3e-4 method=gear
 .tran 1n {tstop} 0 10n
 .control
 set num_threads=1

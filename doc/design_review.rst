@@ -4,7 +4,7 @@ CAYDS design review table
 One row for each finding of the design review of the plan (R1 to R12), of
 the review of the plan for the corners, mismatch, drawn core and model (S1
 to S6), of the second review cases (2.1, 2.2) and of the repairs asked for
-after the schematic modulator landed (C1 to C9), and of what the model
+after the schematic modulator landed (L1 to L9), and of what the model
 stage found (M1). Figures come from the
 sign-off run of 24 December 2026 (``signoff run signoff/cayds.toml`` and
 ``signoff run signoff/int1_core.toml``, at commit 5ebb6b5, 02:18 to 02:41 UTC), with OTA1 and its
@@ -174,57 +174,57 @@ low (a measurement or a bench is weaker than stated).
      - medium
      - Tian's double injection with the loop closed
      - ``ota1_ac`` as in R11
-   * - C1
+   * - L1
      - benches drove the modulator and integrators from ideal sources
      - medium
      - inputs through 1 kOhm, references and VCM 100 Ohm, CLK and RST
        1 ns edges through 100 Ohm, D into 20 fF
      - ``dcmean``, ``dcmean_kick``, ``int1_step``, ``int2_dac``,
        ``startup`` as in at commit 5ebb6b5, 02:18 to 02:41 UTC
-   * - C2
+   * - L2
      - int2's output common mode moved by up to 130 mV within each cycle
        at ff_cold; both integrators missed R7 at the first window's start
      - high
      - see R7: the CMFB switches' channel charge; small switches
      - rows mod_x1_cm, mod_x2_cm, mod_x1_cm_start, mod_x2_cm_start: start -10.1 mV (x1, ff_cold) and -11.5 mV (x2, ss_hot); every phase end within 15.9 mV (x1) and 11.5 mV (x2)
-   * - C3
+   * - L3
      - mod_ideal_p05 compares orbits
      - low
      - kept as a listed miss with its analysis; R10 covered by the
        per-step residual rows
      - x1 1.8e-4..3.4e-4 Vref (bound 1.5e-3), x2 2.0e-4..3.9e-4 Vref (bound 8e-3)
-   * - C4
+   * - L4
      - no rows for OTA1's inner common-mode loop and OTA2's loop
      - high
      - ``ota1_cm`` (overshoot of Y after a common-mode step, <= 20 %);
        ``ota2_ac`` by Tian's method in both phases with its real network
        (>= 55 deg; locked ota2_pm >= 45)
      - ``ota1_cm`` 2.1 % worst (ff_cold, extracted); ``ota2_ac`` 79.4 deg worst (ff_cold)
-   * - C5
+   * - L5
      - no start-up check
      - high
      - ``startup``: VDD ramped in 10 us, RST released at 20 us
      - rows startup_ib1, startup_ib2, startup_x1_cm, startup_x2_cm,
        startup_sign: IB1 10.04..10.29 uA, IB2 5.02..5.15 uA, x1 and x2 within 1.8 mV of VCM at the release, no decision against the sign of x2 where x2 exceeds 1 mV in size
-   * - C6
+   * - L6
      - one flip-flop could leave RSTI metastable
      - medium
      - two flip-flops, set at once, released on a CLK rise
      - ``clkgen_rst`` (31 RST releases in 100 ps steps across a CLK rise,
        row clk_rst_sweep): 0 bad releases at every corner; RSTI falls 0.48..1.12 ns after the CLK rise, 5.7 ns or more before P1
-   * - C7
+   * - L7
      - documents in two folders; test inputs in ``tests/data``
      - low
      - one ``doc/`` folder; ``tests/cases/`` and ``tests/faults/``
      - this table
-   * - C8
+   * - L8
      - ``make run`` stopped at the first missed row and said nothing for
        nine minutes
      - medium
      - every bench runs, each announced with its time; misses printed;
        only a bench that cannot run fails
      - ``make run`` (README)
-   * - C9
+   * - L9
      - long headers; logic gates written three times; loop margins in
        two benches
      - low
