@@ -16,7 +16,16 @@ script and simulated from its extracted layout.
    plate BP1)  │  (drawn)      │
                └──── DAC ◄─────┴──── D            VREFP/VREFN/VCM: bench
  CLK, RST ─► CLKGEN ─► P1 P1D P2 P2D RSTI (+ complements)   IBIAS 1 uA ─► BIAS ─► IB1, IB2
+ CHOP, SW ─►   └─► CH (OTA1's two choppers, fs/2), P1DS/P1DX (straight or crossed input)
 ```
+
+Two modes remove int1's offset, which limits a DC reading at the low end:
+CHOP = 1 chops OTA1 at fs/2 (an input chopper before the pair's gates, an
+output chopper between the first stage's drains and the second stage);
+SW = 1 samples the input crossed (VINN onto the P side), so that a straight
+and a swapped word, paired, cancel what the chopper leaves. CHOP is taken
+while the inner reset is high; SW at the start of each phase 1. Every
+modulator bench runs with CHOP = 1 unless it says otherwise.
 
 Loop: x1[n+1] = x1[n] + a1 (u[n] - v[n]), x2[n+1] = x2[n] + a2 (x1[n] - b2 v[n]),
 v[n] = sign(x2[n]), a1 = 1/4, a2 = 1/2, b2 = 1/2; u = Vin_diff / Vref,
@@ -95,13 +104,16 @@ the clock generator faults) about 5.5 minutes.
 
 ## The two commands
 
-    make run     # every bench at tt, one after another, misses marked; the tables
+    make run     # every bench at tt, nominal, side by side on the cores; misses marked; the tables
     make test    # pytest, the layout, `signoff run` of both configurations, the pending list
 
-Both install the Python packages they need first. `make run` says before
-each bench what it runs and about how long it takes (dcmean about 10
-minutes), prints each row as met or missed, and fails only where a bench
-cannot run. CI (`.ci/run`) installs what the machine lacks and calls
+Both install the Python packages they need first. `make run` says first
+what each bench runs and about how long it takes on one core (dcmean about
+14 minutes), then runs the benches side by side, one ngspice a core, the
+longest first, and prints each bench's rows as it ends, met or missed; it
+fails only where a bench cannot run. It runs each bench nominally at tt
+(`--samples 0`): the mismatch rows, and the benches whose every row has
+samples (they print their nominal figures), are `make test`'s. CI (`.ci/run`) installs what the machine lacks and calls
 `make test`. The long records are make targets too: `make spectra` (2^20
 decisions at -6 dBFS at every corner) and `make linearity` (SNDR against
 level, the dynamic range, the corrected mean against DC input) write CSV and
@@ -113,7 +125,7 @@ remakes the datasheet's curves. Each fits the model's blocks afresh by a
 
 | folder | what |
 |---|---|
-| `cells/` | one block a file: `cayds_tg` (switch), `cayds_inv`, `cayds_nor2`, `cayds_nand2`, `cayds_nand3` (gates), `cayds_bias`, `cayds_ota1`, `cayds_sc1`, `cayds_ota2`, `cayds_sc2`, `cayds_comp`, `cayds_dac`, `cayds_clkgen` (leaves); `cayds_int1`, `cayds_int2`, `cayds_mod` (parents, `.include`d by the decks) |
+| `cells/` | one block a file: `cayds_tg` (switch), `cayds_chop` (chopper), `cayds_inv`, `cayds_nor2`, `cayds_nand2`, `cayds_nand3` (gates), `cayds_bias`, `cayds_ota1`, `cayds_sc1`, `cayds_ota2`, `cayds_sc2`, `cayds_comp`, `cayds_dac`, `cayds_clkgen` (leaves); `cayds_int1`, `cayds_int2`, `cayds_mod` (parents, `.include`d by the decks) |
 | `layout/` | `int1.py` draws `cayds_ota1`, `cayds_sc1` and their assembly `cayds_int1` into `build/gds/` (`make layout`); `devices.py` its device helpers; `capsum.py` prints extracted capacitance; `png.py` the picture |
 | `benches/` | plain ngspice decks, one a bench, figures printed as `name = value` |
 | `cayds/` | the measurement code (product code): records, corrected mean, settling, spectra, the decimator's bit-exact twin (`sinc3.py`); `cayds/post/` holds the benches' post scripts |

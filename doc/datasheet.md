@@ -55,10 +55,37 @@ after reset are partial.
 | IBIAS | in | 1 uA into the bias block's NMOS diode |
 | CLK | in | 1 MHz, 50 %; CLK high is phase 1 |
 | RST | in | active high; released at any time, the inner reset ends at the start of a phase 1 |
+| CHOP | in | static; 1 chops OTA1 at fs/2; taken while the inner reset is high, so a change acts after the next RST |
+| SW | in | 1 samples the input crossed (the modulator converts -u); taken at each CLK rise, changed by the logic at a word boundary |
 | D | out | the decision, 1 is v = +1, held from the rise of P1 to the next |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | clk, rst_n, d | in | decimator: CLK, reset (active low, asynchronous), D |
 | word[27:0], valid | out | decimator: the word, two's complement, and its strobe |
+
+## Modes
+
+int1's input-referred offset enters the corrected mean one for one, and a
+DC reading that spans decades is limited at its low end by that offset,
+not by noise. Two modes remove it.
+
+- **CHOP = 1** (every figure below unless a row says otherwise): OTA1 is
+  chopped at fs/2 by two choppers (`cayds_chop`, four LVT transmission gates
+  each): one between the input pins and the pair's gates, one between the
+  first stage's drains and the second stage's gates (where Rz and Cc join).
+  The pair's and the loads' offset and flicker are inside; CH toggles once a
+  cycle at P2D's fall, the edge that starts phase 1, where int1 holds and
+  neither Cs1 nor C2a loads OTA1. x1 then carries a square wave of about
+  2 Vos at fs/2, which even windows and the sinc3's zeros at fs/2 cancel.
+  CH is low while the inner reset is high and toggles from the first phase 1
+  after it. What chopping leaves: the switches outside the choppers (the
+  top-plate switches' channel charge, the clock's coupling into the summing
+  nodes), as a systematic offset of the drawn layout and a random part.
+- **SW = 1**: the crossed input switches (VINN onto the P side's Cs1, VINP
+  onto the N side's) sample in place of the straight ones (P1DX in place of
+  P1DS, gated from P1D by SW taken at the CLK rise). The modulator then
+  converts -u with the same offset, so half the difference of a straight
+  and a swapped reading holds u without the offset. The logic that drives
+  SW and pairs the words is later work; a bench drives SW here.
 
 ## Operating conditions
 
