@@ -382,3 +382,14 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   missed at tt, schematic): the flip-flop's transmission-gate latches need
   a tighter tolerance. Gear at reltol 3e-4 reads within 1 uV of 1e-4 (-6.4
   against -7.3 uV chopped, tt) in 3.8 against 7.7 minutes.
+
+## The model in chop mode (stage 4)
+
+- The `model` bench took 15 minutes at tt, its limit. Cause: it ran the
+  `clkgen` bench for one figure (CLK to P2D), and that bench grew to 20 us
+  at a 0.1 ns step for the mode phases' cases. Fix: `model/decks/latency.sp`,
+  the first 7.6 us of the same stimulus and loads (about 80 s; 11.927 ns at
+  tt, as the bench's own figure).
+- The `model` bench stopped: `ota1_ac` no longer printed ugf_p2_mhz. Cause:
+  the bench now prints each chopper state apart. Fix: the fit takes the
+  lower crossover of the two states.
