@@ -89,23 +89,34 @@ XLT CHOP L1 Q2 QB VDD VSS cayds_clkgen_tgs
 XL2 L1 L2 VDD VSS cayds_inv wn=0.42 wp=0.84
 XL3 L2 L3 VDD VSS cayds_inv wn=0.42 wp=0.84
 XLF L3 L1 QB Q2 VDD VSS cayds_clkgen_tgs
-* toggle held (CH low) while RSTI or CHOP taken low; released ~1 ns after
-* the CLK rise, before P2D falls and clocks it
+* CH held low while TS: RSTI, or CHOP taken low
 XTSB Q2 L2 TSB VDD VSS cayds_nor2 wn=0.42 wp=1.68
 XTS TSB TS VDD VSS cayds_inv wn=0.42 wp=0.84
 
-* -- CH: toggle flip-flop clocked by P2D's fall, the edge that starts
-*    phase 1: int1 holds, Cs1 and C2a are off OTA1 (at P1's rise C2a's
-*    charge drew the chop into x1: a leak of 0.6 % a cycle, design notes)
-XTC1 P2DB TCB VDD VSS cayds_inv wn=0.42 wp=0.84
-XTC2 TCB TCK VDD VSS cayds_inv wn=0.42 wp=0.84
-* QT = not CH, set while TS; D = CQ1 = CH
-XFT CQ1 QT TCK TCB TS TSB VDD VSS cayds_clkgen_dffs
-XTQ1 QT CQ1 VDD VSS cayds_inv wn=0.84 wp=1.68
+* -- CH: a master-slave toggle on the generator's own phases, never both
+*    open: the master takes CH while P2 is high; the slave passes it on
+*    from P2D's fall to P1D's rise (SE, CLK high), so CH turns at P2D's fall, where
+*    int1 holds and neither Cs1 nor C2a loads OTA1 (at P1's rise C2a's
+*    charge drew the chop into x1, design notes). One flip-flop on its own
+*    clock raced through at the ss corners.
+XTM CHX MA P2 P2B VDD VSS cayds_clkgen_tgs
+XMA1 MA MAB VDD VSS cayds_inv wn=0.42 wp=0.84
+XMA2 MAB MAF VDD VSS cayds_inv wn=0.42 wp=0.84
+XTMF MAF MA P2B P2 VDD VSS cayds_clkgen_tgs
+* slave open: P2D and P1D both low with CLK high (not the phase-2 gap)
+XSN P2D P1D SN VDD VSS cayds_nor2 wn=0.42 wp=1.68
+XSEB SN SCK SEBX VDD VSS cayds_nand2 wn=0.42 wp=0.42
+XSE SEBX SE VDD VSS cayds_inv wn=0.42 wp=0.84
+* SA holds not CH; CHX = NOR(SA, TS): low at once while TS
+XTSL MA SA SE SEBX VDD VSS cayds_clkgen_tgs
+XCX SA TS CHX VDD VSS cayds_nor2 wn=0.42 wp=1.68
+XCXF CHX SAF VDD VSS cayds_inv wn=0.42 wp=0.84
+XTSF SAF SA SEBX SE VDD VSS cayds_clkgen_tgs
+XTQ1 CHX CQ1 VDD VSS cayds_inv wn=0.84 wp=1.68
 XTQ2 CQ1 CQ2 VDD VSS cayds_inv wn=0.84 wp=1.68
 * X4 into both choppers' gates (~0.1 pF) and 50 fF wire: 0.41 ns at ss_cold
-XCH CQ2 CH VDD VSS cayds_inv wn=1.68 wp=3.36
-XCHB CQ1 CHB VDD VSS cayds_inv wn=1.68 wp=3.36
+XCH CQ1 CH VDD VSS cayds_inv wn=1.68 wp=3.36
+XCHB CQ2 CHB VDD VSS cayds_inv wn=1.68 wp=3.36
 .ends cayds_clkgen
 
 * Static master-slave flip-flop, Q = D at the CLK rise, Q = 1 while S.

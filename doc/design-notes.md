@@ -378,6 +378,19 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   0.49986 corrected, against 0.6 % and 0.49390 with the P1 clock. `clkgen`
   at all four corners: CH moves 0.36 (ff_cold) to 0.91 ns (ss_cold) after
   P2D falls and toggles from the release cycle on.
+- CH missed toggles in the modulator at the ss corners. Symptom: the
+  chopped `dcmean` of the clean-clone CI run (24 December 2026, commit
+  before this note) had CH standing still at 135 of 300 phase-1 ends at
+  ss_cold and 4 at ss_hot (none at tt and ff_cold), where the `clkgen`
+  bench, at a 0.1 ns step, had missed none. Cause: a toggle flip-flop on
+  its own clock (two inverters from P2DB): its master and slave
+  transmission gates overlap for an inverter's delay while the output feeds
+  back into D, a race that the ss corners' slow edges (and `dcmean`'s 5 ns
+  step) lose. Fix: a master-slave toggle on the generator's own phases,
+  which are never high together: the master takes CH while P2 is high, the
+  slave passes it on from P2D's fall to P1D's rise, so the gap between them
+  is at least the early-to-late delay; CH still turns at P2D's fall, and the
+  clear releases the same cycle whatever its order with P2D's fall.
 - `int1_offset` lost CH toggles at the default reltol (14 of 16 cycles
   missed at tt, schematic): the flip-flop's transmission-gate latches need
   a tighter tolerance. Gear at reltol 3e-4 reads within 1 uV of 1e-4 (-6.4
