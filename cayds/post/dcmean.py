@@ -36,8 +36,9 @@ def first_free_cycle(t, rsti, clk_falls, half: float, source: str) -> int:
 
 class Run(NamedTuple):
     """A modulator run from its first free cycle: decisions d (0/1) and states
-    x1, x2 (V) at every phase-1 end, those ends' times, and whether OTA1 was
-    chopped (CH toggling at every phase-1 end of the run)."""
+    x1, x2 (V) at every phase-1 end, those ends' times, whether OTA1 was
+    chopped (CH toggling at most phase-1 ends of the run) and its slips (the
+    phase-1 ends, from the second, at which CH did not toggle)."""
 
     rec: object
     first: int
@@ -46,6 +47,7 @@ class Run(NamedTuple):
     x1: np.ndarray
     x2: np.ndarray
     chopped: bool
+    slips: int
 
 
 def read_run(folder: Path, cycles: int) -> Run:
@@ -65,8 +67,10 @@ def read_run(folder: Path, cycles: int) -> Run:
     ends = falls[:need] - READ_BEFORE
     d = (sample_at(t, rec["dv"], ends) > half).astype(int)
     ch = sample_at(t, rec["chv"], ends[first:]) > half
+    toggles = int(np.sum(ch[1:] != ch[:-1]))
+    chopped = toggles > (ch.size - 1) / 2
     return Run(rec, first, ends, d, sample_at(t, rec["x1"], ends), sample_at(t, rec["x2"], ends),
-               bool(np.all(ch[1:] != ch[:-1])))
+               chopped, ch.size - 1 - toggles if chopped else 0)
 
 
 def x1_residual(x1v, v, u, chopped: bool) -> np.ndarray:
@@ -85,7 +89,7 @@ def main() -> int:
     half = float(env("SIGNOFF_VDD")) / 2
     vref = float(env("SIGNOFF_VREF"))
     vcm = float(env("SIGNOFF_VCM"))
-    rec, first, ends, d, x1, x2, chopped = read_run(folder, 3 * N)
+    rec, first, ends, d, x1, x2, chopped, slips = read_run(folder, 3 * N)
     t = rec["t"]
     need = ends.size
     bounds = [(first + k * N, N) for k in range(3)]
@@ -139,6 +143,7 @@ def main() -> int:
         print(f"{name[:2]}_cm_max_mv = {np.max(dev) * 1e3:.3f}")
     print(f"first_d = {d[first]}")
     print(f"chopped = {int(chopped)}")
+    print(f"ch_slips = {slips}")
     print(f"first_cycle = {first}")
     print(f"x1_max = {np.max(np.abs(x1[first:])):.4f}")
     print(f"x2_max = {np.max(np.abs(x2[first:])):.4f}")

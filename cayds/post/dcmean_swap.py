@@ -11,7 +11,7 @@ def main() -> int:
     folder = Path(env("SIGNOFF_DIR"))
     half = float(env("SIGNOFF_VDD")) / 2
     vref = float(env("SIGNOFF_VREF"))
-    rec, first, ends, d, x1, _, _ = read_run(folder, 2 * N)
+    rec, first, ends, d, x1, _, _, _ = read_run(folder, 2 * N)
     # SW as the clock generator takes it: low through the first window, high through the second
     sw = sample_at(rec["t"], rec["swv"], ends[first:first + 2 * N]) > half
     if sw[:N].any() or not sw[N:].all():

@@ -15,7 +15,7 @@ X1_MAX, X2_MAX = 0.69, 0.53         # the loop's state bounds, Vref (the CAYDS a
 def main() -> int:
     folder = Path(env("SIGNOFF_DIR"))
     vref = float(env("SIGNOFF_VREF"))
-    rec, first, ends, d, x1, x2, _ = read_run(folder, BEFORE + OVER + AFTER)
+    rec, first, ends, d, x1, x2, _, _ = read_run(folder, BEFORE + OVER + AFTER)
     back = first + BEFORE + OVER          # the first cycle that samples +0.5 again
     inside = (np.abs(x1[back:]) <= X1_MAX * vref) & (np.abs(x2[back:]) <= X2_MAX * vref)
     out = np.flatnonzero(~inside)

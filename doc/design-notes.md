@@ -391,6 +391,13 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   slave passes it on from P2D's fall to P1D's rise, so the gap between them
   is at least the early-to-late delay; CH still turns at P2D's fall, and the
   clear releases the same cycle whatever its order with P2D's fall.
+  `clkgen` (0.1 ns step): no missed toggle at any corner. In a 62-cycle
+  modulator run at ss_cold one toggle of 60 was still missed at the
+  modulator benches' default reltol with a 5 ns step, another with a 2 ns
+  step, none at reltol 3e-4: numerical, at the small latch nodes. The
+  modulator benches keep their tolerances (time); their post scripts fit
+  pairs of cycles while CH toggles at most phase-1 ends and print the
+  missed toggles as ch_slips.
 - `int1_offset` lost CH toggles at the default reltol (14 of 16 cycles
   missed at tt, schematic): the flip-flop's transmission-gate latches need
   a tighter tolerance. Gear at reltol 3e-4 reads within 1 uV of 1e-4 (-6.4
