@@ -120,7 +120,8 @@ XCME1 cmce outpe sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
 XCME2 cmce outne sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
 BCE cmse 0 V = max(V(vbce), 0.3) + 0.5*(V(outpe) + V(outne)) - {vcm}
 LCE cmse cmce 1G
-* starting guess: x1, x2 and summing nodes at VCM
+* starting guess: x1, x2 and summing nodes at VCM; OTA1's gates and
+* drains inside its choppers (ss_cold found no op without)
 .nodeset v(x1p2)={vcm} v(x1n2)={vcm} v(asump2)={vcm} v(asumn2)={vcm} v(ainp2)={vcm} v(ainn2)={vcm}
 + v(outp2)={vcm} v(outn2)={vcm} v(sump2)={vcm} v(sumn2)={vcm} v(inpo2)={vcm} v(inno2)={vcm}
 + v(avbc2)=0.7 v(acmc2)=0.7 v(vbc2)=0.7 v(cmc2)=0.7
@@ -128,6 +129,8 @@ LCE cmse cmce 1G
 + v(outp1)={vcm} v(outn1)={vcm} v(sump1)={vcm} v(sumn1)={vcm} v(inpo1)={vcm} v(inno1)={vcm}
 + v(avbc1)=0.7 v(acmc1)=0.7 v(vbc1)=0.7 v(cmc1)=0.7
 + v(vbce)=0.7 v(cmce)=0.7
++ v(xa1.gp)={vcm} v(xa1.gn)={vcm} v(xa2.gp)={vcm} v(xa2.gn)={vcm}
++ v(xa1.d1p)={vdd-0.75} v(xa1.d1n)={vdd-0.75} v(xa2.d1p)={vdd-0.75} v(xa2.d1n)={vdd-0.75}
 .control
 set num_threads=1
 op
