@@ -334,6 +334,14 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   from a tap) and moved the mirror row's OUTN track off CCN's plate. Fix: a
   p-tap strip below the chopper NMOS, an n-tap strip above its PMOS, CCN
   placed from that track.
+- `ota2_ac` found no operating point at ss_cold once OTA1 had its
+  choppers (clean-clone CI run, 24 December 2026): gmin and source stepping
+  failed, the transient op stopped at int2's CMFB refresh node, and the
+  bench printed no margin, so the locked row ota2_pm and the model at
+  ss_cold had no figure. Cause: the OTA1 copies that load int2 gained
+  inner nodes (the pair's gates and drains inside the choppers) with no
+  starting guess. Fix: nodesets for them (gates at VCM, drains at VDD -
+  0.75 V): beta 0.5009, pm_deg 104.0 at ss_cold, as before the choppers.
 - `ota1_cm` read 22 % at ss_cold on the first extraction (0.2 % at HEAD,
   0 % on the schematic). Cause: the automatic metal3 column order put D1N
   beside Y and IB (D1N-Y 11.8 fF against D1P-Y 5.4 fF, D1N-IB 5.3 fF), so the
