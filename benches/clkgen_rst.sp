@@ -21,6 +21,8 @@ CRI rsti 0 0.3p
 CRIB rstib 0 0.3p
 .control
 set num_threads=1
+* steps of at most 2 ns between edges, LTE-controlled across them
+option klu
 set appendwrite
 set wr_vecnames
 let k = 0
@@ -28,7 +30,7 @@ while k < 31
   let t = 2.5u - 1.5n + k*100p
   alterparam trst = $&t
   reset
-  tran 0.5n 4.8u 2.3u
+  tran 0.5n 4.8u 2.3u 2n
   let rstv = v(rst)
   let clkv = v(clk)
   let p1v = v(p1)

@@ -51,7 +51,7 @@ XS2 x1p x1n bp2p bp2n vcm vcm vcm vcm vcm vcm vcm p1 p1b p1d p1db p2 p2b p2d p2d
 * Gear at reltol 3e-4: within 1 uV of 1e-4 (tt, schematic), within 2 uV
 * of tighter abstol and chgtol (tt, extracted) in half the time; the
 * default reltol loses CH toggles in the flip-flop
-.options reltol=3e-4 method=gear
+.options reltol=3e-4 method=gear klu
 .tran 1n {tstop} 0 10n
 .control
 set num_threads=1

@@ -33,7 +33,8 @@ CD d 0 20f
 .param tend={t0+ncyc*tper}
 * Gear: trapezoidal misread the StrongARM here (design notes)
 * default reltol: 1 mV of x1 moves a mean by 4.4e-5
-.options method=gear
+* KLU: x1 within 3e-5 V of Sparse's over 20 cycles, a quarter faster
+.options method=gear klu
 .tran 1n {tstop} 0 5n
 * parameters for .control
 VPTB ptb 0 {tbeg}

@@ -36,7 +36,7 @@ XDAC d p2d p2db rsti vrefp vrefn bp1p bp1n bp2p bp2n vdd 0 cayds_dac
 CD d 0 20f
 .param tstop={t0+72*tper}
 * Gear, as dcmean
-.options method=gear
+.options method=gear klu
 .tran 1n {tstop} 0 5n
 VPTV pvdd 0 {vdd}
 .control

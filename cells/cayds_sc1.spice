@@ -13,13 +13,16 @@ XSINN VINN BPN P1DS P1DSB VDD VSS cayds_tg wn=8 wp=16
 * crossed (input swap): as the straight ones, so both states see one R and Cj
 XSXP VINN BPP P1DX P1DXB VDD VSS cayds_tg wn=8 wp=16
 XSXN VINP BPN P1DX P1DXB VDD VSS cayds_tg wn=8 wp=16
-* lp = 1 beside a holding node: less subthreshold leakage
-XSTCP TOPP VCM P1 P1B VDD VSS cayds_tg lp=1
-XSTCN TOPN VCM P1 P1B VDD VSS cayds_tg lp=1
+* p 4/0.5: a quarter of 8/1's area, half its charge mismatch (int1's
+* chopped offset, review C1), same W/L; lp 0.5 still beside a holding node
+XSTCP TOPP VCM P1 P1B VDD VSS cayds_tg wp=4 lp=0.5
+XSTCN TOPN VCM P1 P1B VDD VSS cayds_tg wp=4 lp=0.5
 * -- P2: top plates to the summing nodes (early P2); DAC drives BPP/BPN outside
-* lp = 1 at 3x width: 4.8 kOhm at ss_cold, with the DAC's within R3's 8 kOhm
-XSTSP TOPP SUMP P2 P2B VDD VSS cayds_tg wn=12 wp=24 lp=1
-XSTSN TOPN SUMN P2 P2B VDD VSS cayds_tg wn=12 wp=24 lp=1
+* n 12/0.15, p 12/0.5: 24/1's W/L (4.8 kOhm at ss_cold, with the DAC's
+* within R3's 8 kOhm) on a quarter of its area: the PMOS's charge
+* mismatch, int1's largest offset outside the chopper, halves (C1)
+XSTSP TOPP SUMP P2 P2B VDD VSS cayds_tg wn=12 wp=12 lp=0.5
+XSTSN TOPN SUMN P2 P2B VDD VSS cayds_tg wn=12 wp=12 lp=0.5
 
 * -- reset: Cint1 shorted, outputs on VCM, CMC on VBC
 *    T-switch: midpoint on VCM while off, ~0 V across the summing-node gate

@@ -31,7 +31,7 @@ TRIM = {"s": 0.55, "t": 0.35}
 
 # -- switch row
 NY, PY = 7.1, 13.2  # NMOS and PMOS diffusion bottoms
-WN_F, WP_F = 4.0, 8.0  # finger widths: wn = 8, 12 as 2, 3 fingers; smaller gates one finger
+WN_F, WP_F = 4.0, 8.0  # widest fingers: wn = 8, 12 as 2, 3 fingers; smaller gates one finger
 EN_Y = {"P1DS": 1.2, "P1": 2.0, "P2": 2.8, "RSTI": 3.6, "RSTIB": 4.4, "P1DX": 5.2}  # NMOS gates
 ENB_Y = {"P1DSB": 23.8, "P1B": 24.6, "P2B": 25.4, "RSTIB": 26.2, "RSTI": 27.0, "P1DXB": 27.8}  # PMOS gates
 RAIL_W = 0.4
@@ -50,15 +50,15 @@ SWITCHES = [
     ("XRIP2", "RMP", "OUTP", "RSTI", "RSTIB", 4, 8, 0.35),
     ("XRMP", "RMP", "VCM", "RSTIB", "RSTI", 4, 8, 0.35),
     ("XRIP", "SUMP", "RMP", "RSTI", "RSTIB", 4, 8, 1.0),
-    ("XSTCP", "TOPP", "VCM", "P1", "P1B", 4, 8, 1.0),
-    ("XSTSP", "TOPP", "SUMP", "P2", "P2B", 12, 24, 1.0),
+    ("XSTCP", "TOPP", "VCM", "P1", "P1B", 4, 4, 0.5),
+    ("XSTSP", "TOPP", "SUMP", "P2", "P2B", 12, 12, 0.5),
     [("XSINP", "VINP", "BPP", "P1DS", "P1DSB", 8, 16, 0.35),
      ("XSXP", "VINN", "BPP", "P1DX", "P1DXB", 8, 16, 0.35)],
     ("XRCM", "CMC", "VBC", "RSTI", "RSTIB", 0.5, 1, 0.35),
     [("XSXN", "VINP", "BPN", "P1DX", "P1DXB", 8, 16, 0.35),
      ("XSINN", "VINN", "BPN", "P1DS", "P1DSB", 8, 16, 0.35)],
-    ("XSTSN", "TOPN", "SUMN", "P2", "P2B", 12, 24, 1.0),
-    ("XSTCN", "TOPN", "VCM", "P1", "P1B", 4, 8, 1.0),
+    ("XSTSN", "TOPN", "SUMN", "P2", "P2B", 12, 12, 0.5),
+    ("XSTCN", "TOPN", "VCM", "P1", "P1B", 4, 4, 0.5),
     ("XRIN", "SUMN", "RMN", "RSTI", "RSTIB", 4, 8, 1.0),
     ("XRMN", "RMN", "VCM", "RSTIB", "RSTI", 4, 8, 0.35),
     ("XRIN2", "RMN", "OUTN", "RSTI", "RSTIB", 4, 8, 0.35),
@@ -187,7 +187,9 @@ def _switches(cell):
     for mid, (_, a, b, en, enb, wn, wp, lp), k_pair in row:
         d = 0.6 + lp
         x = mid - d / 2 - 0.3
-        f, bars, (n, p) = tg(cell, x, NY, PY, a, b, en, enb, wn, wp, lp, YA, YB, min(wn, WN_F), min(wp, WP_F))
+        wf_n = min(wn, WN_F)
+        wf_p = min(wp / round(wn / wf_n), WP_F)  # PMOS fingers as many as NMOS ones
+        f, bars, (n, p) = tg(cell, x, NY, PY, a, b, en, enb, wn, wp, lp, YA, YB, wf_n, wf_p)
         top = p["sd_y"][1]
         if top < YB:  # short PMOS: its strips up to the A and B joins
             for k, xs in enumerate(p["sd"]):
