@@ -51,7 +51,7 @@ CWCB chb 0 50f
 .control
 set num_threads=1
 save vdd clk rst chop sw p1 p1b p1d p1db p2 p2b p2d p2db p1ds p1dsb p1dx p1dxb ch chb rsti rstib i(vdd)
-* steps of at most 0.2 ns: edges within 0.02 ns of 0.1 ns steps, in half the time
+* at most 0.2 ns a step: times within 0.02 ns, edges 0.03 ns, of 0.1 ns steps, in half the time
 option klu
 tran 0.1n 20.52u 0 0.2n
 let vdd0 = v(vdd)[0]

@@ -121,7 +121,8 @@ XCME2 cmce outne sky130_fd_pr__cap_mim_m3_1 w={cm25f} l={cm25f}
 BCE cmse 0 V = max(V(vbce), 0.3) + 0.5*(V(outpe) + V(outne)) - {vcm}
 LCE cmse cmce 1G
 * starting guess: x1, x2 and summing nodes at VCM; OTA1's gates and
-* drains inside its choppers (ss_cold found no op without)
+* drains inside its choppers (ss_cold found no op without); OTA2's
+* clamp midpoints
 .nodeset v(x1p2)={vcm} v(x1n2)={vcm} v(asump2)={vcm} v(asumn2)={vcm} v(ainp2)={vcm} v(ainn2)={vcm}
 + v(outp2)={vcm} v(outn2)={vcm} v(sump2)={vcm} v(sumn2)={vcm} v(inpo2)={vcm} v(inno2)={vcm}
 + v(avbc2)=0.7 v(acmc2)=0.7 v(vbc2)=0.7 v(cmc2)=0.7
@@ -131,6 +132,11 @@ LCE cmse cmce 1G
 + v(vbce)=0.7 v(cmce)=0.7
 + v(xa1.gp)={vcm} v(xa1.gn)={vcm} v(xa2.gp)={vcm} v(xa2.gn)={vcm}
 + v(xa1.d1p)={vdd-0.75} v(xa1.d1n)={vdd-0.75} v(xa2.d1p)={vdd-0.75} v(xa2.d1n)={vdd-0.75}
++ v(xo1.clp)={vcm} v(xo1.cln)={vcm} v(xo2.clp)={vcm} v(xo2.cln)={vcm} v(xe.clp)={vcm} v(xe.cln)={vcm}
+* 1 TOhm from each node: the op converges at every corner (gmin, source
+* and transient steps failed at tt and ss_hot once int1's top-plate
+* switches shrank; the clamp's midpoints float at DC)
+.options rshunt=1e12
 .control
 set num_threads=1
 op

@@ -13,10 +13,10 @@ XSINN VINN BPN P1DS P1DSB VDD VSS cayds_tg wn=8 wp=16
 * crossed (input swap): as the straight ones, so both states see one R and Cj
 XSXP VINN BPP P1DX P1DXB VDD VSS cayds_tg wn=8 wp=16
 XSXN VINP BPN P1DX P1DXB VDD VSS cayds_tg wn=8 wp=16
-* p 4/0.5: a quarter of 8/1's area, half its charge mismatch (int1's
-* chopped offset, review C1), same W/L; lp 0.5 still beside a holding node
-XSTCP TOPP VCM P1 P1B VDD VSS cayds_tg wp=4 lp=0.5
-XSTCN TOPN VCM P1 P1B VDD VSS cayds_tg wp=4 lp=0.5
+* lp = 1 beside a holding node: less subthreshold leakage; p 4/0.5 moved
+* the chopped offset's sigma by under 5 % (design notes)
+XSTCP TOPP VCM P1 P1B VDD VSS cayds_tg lp=1
+XSTCN TOPN VCM P1 P1B VDD VSS cayds_tg lp=1
 * -- P2: top plates to the summing nodes (early P2); DAC drives BPP/BPN outside
 * n 12/0.15, p 12/0.5: 24/1's W/L (4.8 kOhm at ss_cold, with the DAC's
 * within R3's 8 kOhm) on a quarter of its area: the PMOS's charge

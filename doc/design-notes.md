@@ -421,3 +421,58 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
 - The `model` bench stopped: `ota1_ac` no longer printed ugf_p2_mhz. Cause:
   the bench now prints each chopper state apart. Fix: the fit takes the
   lower crossover of the two states.
+
+## int1's chopped offset and CI time (stage 4)
+
+- The chopped offset missed its row. Symptom: `int1_offset` (30 samples,
+  tt, extracted core) read mean -165 uV, sigma 700 uV, so -2267 uV at
+  mean - 3 sigma against 2000 (attempt 1: the top-plate switches as they
+  were, P2's n 12/0.15 p 24/1 and P1's n 4/0.15 p 8/1; clean-clone CI run
+  of 24 December 2026, commit 1549d01). Cause: the top-plate switches sit
+  outside the choppers; their channel charge, mismatched between the P and
+  N sides, lands on Cint1 once a cycle. A PMOS's charge mismatch grows as
+  the square root of its gate area, and the p 24/1 and 8/1 devices (lp = 1
+  against leakage) had the largest areas beside the summing nodes. Fix
+  (attempt 2): the same W/L on a quarter of the area, P2's p 12/0.5 and
+  P1's p 4/0.5 (R unchanged: `switch_ron` and `int1_step` as before, settle
+  227 ns at ss_cold): mean +90 uV, sigma 450 uV, -1260 to +1441 uV
+  (`signoff sim` of `int1_offset`, 30 samples, tt, 24 December 2026). The
+  layout's switch helper needed PMOS fingers as many as the NMOS ones
+  (p 12 on three fingers of 4).
+- CI did not finish within its two hours. Symptom: the clean-clone CI run
+  of commit 1549d01 was stopped at 7200 s in the fault pass; the
+  modulator's spec check alone took 4070 s. Cause: about 31,000 core-seconds
+  of benches (the eleven 303-cycle `dcmean` runs about 1300 s each, 30
+  `int1_offset` samples 130 s each, `clkgen` at a forced 0.1 ns step), and
+  the faults rerun their rows at every corner and sample (ch_stuck the 30
+  `int1_offset` samples, bias_starved the model at four corners). Fix: KLU
+  in the long transients (`dcmean`'s states within 3e-5 V of Sparse's over
+  20 cycles, 58 against 77 s), `clkgen` at a 0.2 ns maximum step (times
+  within 0.02 ns, edges within 0.03 ns, 123 against 237 s) and `clkgen_rst`
+  at 2 ns (RSTI's release within 0.05 ns, 169 against 434 s).
+
+## Overload recovery (stage 4)
+
+- `overload` recovered in 31 to 33 cycles at ff_cold against 30 (17 to 30
+  at the other corners; clean-clone CI runs of 24 December 2026). Cause:
+  x2 clipped at OTA2's rails, 2.18 Vref at ff_cold, and came down only once
+  x1 had fallen below b2 = 0.5 Vref, so x1 overshot to -0.7 Vref and the
+  loop took a wide orbit before it was inside its bounds. The ideal loop
+  with x1 clipped at 2.16 Vref recovers in 28 cycles with x2 free to 2.18
+  Vref and in 17 to 21 with x2 held near 1.3 Vref, over a1, a2 +-4 %
+  (scratch sweep of the loop's equations). Fix (attempt 1): a clamp across
+  OTA2's outputs, two PMOS diodes each way with their bodies on their
+  sources (7/1): x2 stops at 1.90 Vref at ff_cold and 1.67 at tt, and the
+  loop recovers in 21 (ff_cold), 19 (tt), 17 (ss_cold) and 16 cycles
+  (ss_hot), `signoff sim` of `overload`, 24 December 2026. The clamp
+  conducts 8 nA at the loop's bound of 0.53 Vref; `dcmean` at tt read
+  -0.500082, 0.300141, 0.500214 with it and -0.500084, 0.300141, 0.500214
+  without. OTA2's phase margin fell by 1 deg (81.2 tt, 78.3 ff_cold).
+- `ota2_ac` found no operating point at tt and ss_hot once int1's
+  top-plate switches shrank (clean-clone CI run, 24 December 2026): gmin,
+  source and transient steps failed (singular matrix at the DAC's ENHB),
+  and the model stopped at those corners with it. KLU found one without
+  the clamp but a false one (outputs at VDD) with it, whose midpoints float
+  at DC. Fix: nodesets on the clamp's midpoints and rshunt 1 TOhm a node:
+  out_cm 0.894 V at every corner, gain and margin as before but the
+  clamp's 1 deg.
