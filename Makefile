@@ -11,10 +11,11 @@ PYTHON ?= python3
 CONFIG := signoff/cayds.toml
 CORE := signoff/int1_core.toml
 # bench:minutes at tt on one core, longest first (the order make run starts
-# them in), rounded up from runs of 24 December 2026 beside other runs
-BENCHES_TT := dcmean:14 dcmean_nochop:14 dcmean_kick:14 dcmean_swap:10 overload:9 model:8 \
-  clkgen:4 int1_offset:3 clkgen_rst:3 startup:3 flow:3 int1_step:2 ota1_ac:2 int1_switch:1 \
-  int2_dac:1 switch_ron:1 bias:1 ota1_op:1 ota1_cm:1 ota2_ac:1 ota2_step:1 comp:1 dac:1 \
+# them in), rounded up from the clean-clone CI run of 24 December 2026
+# (commit 3ecd2c4), eight runs at once
+BENCHES_TT := dcmean:19 dcmean_nochop:19 dcmean_kick:19 dcmean_swap:14 overload:12 model:11 \
+  startup:5 flow:4 clkgen_rst:3 clkgen:3 int1_offset:2 int1_step:2 int2_dac:2 dac:2 ota2_ac:2 \
+  ota1_ac:1 int1_switch:1 switch_ron:1 bias:1 ota1_op:1 ota1_cm:1 ota2_step:1 comp:1 \
   ota1_noise:1 decimator:1
 RUN_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 bench_name = $(firstword $(subst :, ,$(1)))

@@ -85,8 +85,8 @@ XM7N_3 OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 p
 XM7N_4 OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XM7N_5 OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * MCL: x2 clamp, two PMOS diodes each way, bodies on their sources
-* 7/1: M7's 6 uA at 1.2 V diff ff_cold (x2 1.3 Vref: overload
-* recovery, review C2); 8 nA at 0.53 Vref, the loop's bound
+* 7/1: x2 stops near 1.9 Vref at ff_cold, 1.7 at tt (2.2, 2.0 free):
+* overload recovery (review C2); 31 nA at 0.53 Vref (tt), the loop's bound
 XCL1 CLP CLP OUTP OUTP sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XCL2 OUTN OUTN CLP CLP sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XCL3 CLN CLN OUTN OUTN sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58

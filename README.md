@@ -108,8 +108,8 @@ the clock generator faults) about 5.5 minutes.
     make test    # pytest, the layout, `signoff run` of both configurations, the pending list
 
 Both install the Python packages they need first. `make run` says first
-what each bench runs and about how long it takes on one core (dcmean about
-14 minutes), then runs the benches side by side, one ngspice a core, the
+what each bench runs and about how long it takes on one core beside
+seven others (dcmean about 19 minutes), then runs the benches side by side, one ngspice a core, the
 longest first, and prints each bench's rows as it ends, met or missed; it
 fails only where a bench cannot run. It runs each bench nominally at tt
 (`--samples 0`): the mismatch rows, and the benches whose every row has
@@ -133,6 +133,6 @@ remakes the datasheet's curves. Each fits the model's blocks afresh by a
 | `rtl/` | `cayds_sinc3.sv` (the decimator), its self-checking bench `tb_cayds_sinc3.sv`, and `decimator.py`, the bench `decimator` |
 | `flow/` | the decimator through the stock OpenROAD flow on sky130hd: `run.sh` (the bench `flow`), `config.mk`, `constraint.sdc`, `sta.tcl` |
 | `sizing/` | `gmid.py` and `delay.py` sweep the kit; their tables in `sizing/tables/` are generated (each file says so); `make tables` remakes them |
-| `signoff/` | `cayds.toml` (cells, benches, own rows, three planted faults), `int1_core.toml` (the drawn core, kind analog, with a planted layout fault), the locked limits' equal copies, `crossings.toml` (a one-off configuration outside CI), `pending` |
+| `signoff/` | `cayds.toml` (cells, benches, own rows, five planted faults), `int1_core.toml` (the drawn core, kind analog, with a planted layout fault), the locked limits' equal copies, `crossings.toml` (a one-off configuration outside CI), `pending` |
 | `tests/` | pytest cases of the measurement code; `cases/` inputs written here; `faults/` the planted-fault patches |
 | `doc/` | the datasheet, the design review table, the design notes (each design failure: symptom, cause, fix), the crossing-corner table, the plots (`plots.py`, `make plots`) and the layout picture; `records/` the long model records (`make spectra`, `make linearity`) |

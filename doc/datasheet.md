@@ -23,13 +23,18 @@ the headline figure is the dynamic range.
    plate BP1)  │  (drawn)      │
                └──── DAC ◄─────┴──── D            VREFP/VREFN/VCM: from the chip
  CLK, RST ─► CLKGEN ─► P1 P1D P2 P2D RSTI (+ complements)   IBIAS 1 uA ─► BIAS ─► IB1, IB2
+ CHOP, SW ─►   └─► CH (OTA1's two choppers, fs/2), P1DS/P1DX (straight or crossed input)
 ```
 
 Two delaying switched-capacitor integrators (Boser-Wooley), a1 = Cs1/Cint1 =
 1/4, a2 = 1/2, b2 = 1/2; NTF = (1 - z^-1)^2, STF = z^-2. Bottom-plate
 sampling with early (P1, P2) and late (P1D, P2D) phases; every switch an LVT
 transmission gate, every capacitor `cap_mim_m3_1`. Each integrator is a
-two-stage Miller OTA with switched-capacitor common-mode feedback. The
+two-stage Miller OTA with switched-capacitor common-mode feedback; OTA1 is
+chopped (below), and OTA2's outputs carry a clamp, two PMOS diodes each way,
+that holds x2 under about 1.9 Vref in overload (at the loop's bound of
+0.53 Vref it conducts 31 nA at tt and 53 nA at ss_hot, a DC sweep of the
+clamp alone). The
 comparator is a StrongARM with a NAND SR latch; the DAC switches the bottom
 plates of Cs1 and C2b to VREFP or VREFN by D. RST is resampled by two
 flip-flops to the start of a phase 1; while the inner reset is high, both
@@ -146,19 +151,20 @@ listed miss (see Open).
 The model's spectrum at -6 dBFS at ss_hot, the corner of the lowest SNDR:
 2^17 decisions, periodic Hann, as the row sndr measures it (`make plots`,
 24 December 2026, 05:33 UTC; the blocks were fitted by a `signoff sim` of the bench
-`model` at that corner in the same make run).
+`model` at that corner in the same make run). That run came before OTA1's
+choppers: its loop is unchopped; the curves in chop mode are not remade yet.
 
 ![SNDR against input level, model](sndr_level.png)
 
-SNDR against input level at tt and ss_hot (`make linearity`, 24 December 2026, 05:32 UTC;
-records in `records/linearity.csv`). Dynamic range: the peak level less the
+SNDR against input level at tt and ss_hot (`make linearity`, 24 December 2026, 05:32 UTC,
+unchopped, before the choppers; records in `records/linearity.csv`). Dynamic range: the peak level less the
 level where the SNDR crosses 0 dB.
 
 ![The first integrator's step on the extracted core](int1_step.png)
 
 The first integrator's 0.4 V differential step on the extracted core at tt
 and ss_cold, timed from the rise of P2D (`make plots`, 24 December 2026, 05:33 UTC, bench
-`int1_step`).
+`int1_step`, on the core drawn before the choppers and the smaller P2 switches).
 
 ![The drawn first integrator](int1_layout.png)
 
@@ -169,7 +175,7 @@ in netgen.
 
 Long spectra at 2^20 decisions at every corner are in
 `records/spectra.csv` and `records/spectra.png` (`make spectra`,
-24 December 2026, 05:32 UTC): SNDR 86.7 (tt), 88.1 (ss_cold), 86.3 (ss_hot) and 87.5 dB (ff_cold), SFDR 93.8 dB or more. At 2^20 the band reaches down to 2.9 Hz and takes
+24 December 2026, 05:32 UTC, unchopped, before the choppers): SNDR 86.7 (tt), 88.1 (ss_cold), 86.3 (ss_hot) and 87.5 dB (ff_cold), SFDR 93.8 dB or more. At 2^20 the band reaches down to 2.9 Hz and takes
 in more of OTA1's flicker noise; from 23 Hz, as at 2^17, the SNDR is
 87.7 to 89.5 dB and the SFDR 104.0 dB or more.
 

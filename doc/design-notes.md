@@ -426,30 +426,44 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
 
 - The chopped offset missed its row. Symptom: `int1_offset` (30 samples,
   tt, extracted core) read mean -165 uV, sigma 700 uV, so -2267 uV at
-  mean - 3 sigma against 2000 (attempt 1: the top-plate switches as they
-  were, P2's n 12/0.15 p 24/1 and P1's n 4/0.15 p 8/1; clean-clone CI run
-  of 24 December 2026, commit 1549d01). Cause: the top-plate switches sit
+  mean - 3 sigma against 2000 (the top-plate switches as they were, P2's
+  n 12/0.15 p 24/1 and P1's n 4/0.15 p 8/1; clean-clone CI run of 24
+  December 2026, commit 1549d01). Cause: the top-plate switches sit
   outside the choppers; their channel charge, mismatched between the P and
   N sides, lands on Cint1 once a cycle. A PMOS's charge mismatch grows as
   the square root of its gate area, and the p 24/1 and 8/1 devices (lp = 1
-  against leakage) had the largest areas beside the summing nodes. Fix
-  (attempt 2): the same W/L on a quarter of the area, P2's p 12/0.5 and
-  P1's p 4/0.5 (R unchanged: `switch_ron` and `int1_step` as before, settle
-  227 ns at ss_cold): mean +90 uV, sigma 450 uV, -1260 to +1441 uV
-  (`signoff sim` of `int1_offset`, 30 samples, tt, 24 December 2026). The
-  layout's switch helper needed PMOS fingers as many as the NMOS ones
-  (p 12 on three fingers of 4).
+  against leakage) had the largest areas beside the summing nodes. Fix: the
+  same W/L on a quarter of the area (R unchanged: `switch_ron` and
+  `int1_step` as before, settle 227 ns at ss_cold). Both switches so
+  (p 12/0.5 and 4/0.5): -1260..+1441 uV, but `dcmean_swap` read
+  0.30009..0.30014 against 0.3 +- 1e-4 (clean-clone CI run, commit
+  3ecd2c4); P1's only: -2274..+1673 uV, missed, swap 0.30006..0.30007;
+  P2's only (kept): {ADOPTED} (`signoff sim` of `int1_offset` and
+  `dcmean_swap`, 24 December 2026, and the CI run named in the README).
+  P2's switch sets the offset and also the modulator's gain error, which
+  the swap does not cancel: `dcmean` at tt reads a gain of 1.00030 with
+  its 12/0.5 PMOS and 1.00013 with 24/1, the offset +0.7e-4 against
+  -3.4e-4 (swap_half_diff stays listed). The layout's switch helper needed
+  PMOS fingers as many as the NMOS ones (p 12 on three fingers of 4).
 - CI did not finish within its two hours. Symptom: the clean-clone CI run
   of commit 1549d01 was stopped at 7200 s in the fault pass; the
   modulator's spec check alone took 4070 s. Cause: about 31,000 core-seconds
   of benches (the eleven 303-cycle `dcmean` runs about 1300 s each, 30
   `int1_offset` samples 130 s each, `clkgen` at a forced 0.1 ns step), and
-  the faults rerun their rows at every corner and sample (ch_stuck the 30
-  `int1_offset` samples, bias_starved the model at four corners). Fix: KLU
-  in the long transients (`dcmean`'s states within 3e-5 V of Sparse's over
-  20 cycles, 58 against 77 s), `clkgen` at a 0.2 ns maximum step (times
-  within 0.02 ns, edges within 0.03 ns, 123 against 237 s) and `clkgen_rst`
-  at 2 ns (RSTI's release within 0.05 ns, 169 against 434 s).
+  each planted fault reruns its row at every corner and sample on one
+  core (`-j 1` in the fault's command line): ch_stuck the 30
+  `int1_offset` samples, about an hour, bias_starved the model at four
+  corners, about 25 minutes. signoff also starts the runs in the order of
+  the rows, so the mode benches' long runs started last. Fix: KLU in the
+  long transients (`dcmean`'s states within 3e-5 V of Sparse's over 20
+  cycles, 58 against 77 s; the same means over 303 cycles), `clkgen` at a
+  0.2 ns maximum step (times within 0.02 ns, edges within 0.03 ns, 123
+  against 237 s), `clkgen_rst` at 2 ns (RSTI's release within 0.05 ns, 169
+  against 434 s), the rows of the longest runs first, and ch_stuck caught
+  by chop_toggles, a nominal row of `int1_offset`'s chopped half (15 missed
+  toggles under the fault, 0 without), and bias_starved by bias_ib1, the
+  bias bench's IB1 (1.02 uA under the fault at tt, `signoff sim` of `bias`
+  on a patched copy; the model's sndr caught it in the earlier CI runs).
 
 ## Overload recovery (stage 4)
 
@@ -465,7 +479,7 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   sources (7/1): x2 stops at 1.90 Vref at ff_cold and 1.67 at tt, and the
   loop recovers in 21 (ff_cold), 19 (tt), 17 (ss_cold) and 16 cycles
   (ss_hot), `signoff sim` of `overload`, 24 December 2026. The clamp
-  conducts 8 nA at the loop's bound of 0.53 Vref; `dcmean` at tt read
+  conducts 31 nA (tt) at the loop's bound of 0.53 Vref; `dcmean` at tt read
   -0.500082, 0.300141, 0.500214 with it and -0.500084, 0.300141, 0.500214
   without. OTA2's phase margin fell by 1 deg (81.2 tt, 78.3 ff_cold).
 - `ota2_ac` found no operating point at tt and ss_hot once int1's
