@@ -2,6 +2,7 @@
 #   make run     every bench at tt, misses marked, the table printed
 #   make layout  the drawn core's GDS into build/gds
 #   make test    pytest of the measurement code, the whole sign-off, the pending list
+#   make modes   the modes' long rows, outside CI (signoff/modes.toml)
 #   make tables  remake the gm/ID and delay tables from the kit
 #   make spectra, linearity  the model's long records in doc/records
 #   make plots   the datasheet's plots in doc/
@@ -10,18 +11,21 @@
 PYTHON ?= python3
 CONFIG := signoff/cayds.toml
 CORE := signoff/int1_core.toml
+# the modes' long runs, outside CI (make modes)
+MODES := signoff/modes.toml
+MODE_BENCHES := dcmean_nochop dcmean_kick dcmean_swap overload
 # bench:minutes at tt on one core, longest first (the order make run starts
-# them in), rounded up from the clean-clone CI run of 24 December 2026
-# (commit 3ecd2c4), eight runs at once
-BENCHES_TT := dcmean:19 dcmean_nochop:19 dcmean_kick:19 dcmean_swap:14 overload:12 model:11 \
-  startup:5 flow:4 clkgen_rst:3 clkgen:3 int1_offset:2 int1_step:2 int2_dac:2 dac:2 ota2_ac:2 \
-  ota1_ac:1 int1_switch:1 switch_ron:1 bias:1 ota1_op:1 ota1_cm:1 ota2_step:1 comp:1 \
+# them in), rounded up from runs on this 8-core machine of 24 and 25
+# December 2026, several runs at once
+BENCHES_TT := dcmean:40 dcmean_nochop:40 dcmean_kick:40 dcmean_swap:27 model:25 overload:22 \
+  startup:13 clkgen_rst:8 clkgen:8 int1_offset:7 flow:7 int1_step:5 ota2_ac:3 int2_dac:2 \
+  dac:2 ota1_ac:1 int1_switch:1 switch_ron:1 bias:1 ota1_op:1 ota1_cm:1 ota2_step:1 comp:1 \
   ota1_noise:1 decimator:1
 RUN_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 bench_name = $(firstword $(subst :, ,$(1)))
 bench_min = $(lastword $(subst :, ,$(1)))
 
-.PHONY: setup run layout png test pytest signoff pending tables clean \
+.PHONY: setup run layout png test pytest signoff modes pending tables clean \
   model_runs step_runs spectra linearity plots
 
 setup:
@@ -59,7 +63,8 @@ run: layout
 # one bench of make run, on one core, nominal (--samples 0: the mismatch
 # rows are make test's); a bench whose every row has samples prints its figures
 run-%:
-	@signoff sim $(CONFIG) $* --corner tt -j 1 --samples 0 --out build/signoff/cayds.sim.$* \
+	@signoff sim $(if $(filter $*,$(MODE_BENCHES)),$(MODES),$(CONFIG)) $* --corner tt -j 1 \
+	  --samples 0 --out build/signoff/cayds.sim.$* \
 	  > build/run/$*.log 2>&1; \
 	echo "== $* ended"; grep -E '^(row |$* tt: )' build/run/$*.log || true; \
 	if grep -q 'not measured' build/run/$*.log || ! grep -q '^$* tt: ' build/run/$*.log; then \
@@ -73,6 +78,10 @@ pytest: setup
 signoff: layout
 	@status=0; signoff run $(CORE) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; exit $$status
+
+# the modes' long rows (signoff/modes.toml), outside CI: about 2 hours on 8 cores
+modes: layout
+	signoff run $(MODES)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
