@@ -3,15 +3,20 @@ CAYDS design review table
 
 One row for each finding of the design review of the plan (R1 to R12), of
 the review of the plan for the corners, mismatch, drawn core and model (S1
-to S6), of the second review cases (2.1, 2.2) and of the repairs asked for
-after the schematic modulator landed (L1 to L9), and of what the model
-stage found (M1). Figures come from the
-sign-off run of 24 December 2026 (``signoff run signoff/cayds.toml`` and
-``signoff run signoff/int1_core.toml``, at commit 5ebb6b5, 02:18 to 02:41 UTC), with OTA1 and its
-switched-capacitor network simulated from their extracted layouts; "worst"
-is the worst of tt, ss_cold, ss_hot and ff_cold. Severity: high (a
-specification row or the loop fails), medium (a budget or a check is lost),
-low (a measurement or a bench is weaker than stated).
+to S6), of the second review cases (2.1, 2.2), of the repairs asked for
+after the schematic modulator landed (L1 to L9), of what the model stage
+found (M1), of the review of the chopping and swap plan (C1 to C5) and of
+the repairs and faults of that stage (L10, L11, F1, CI1). The figures of
+rows R1 to M1 come from the sign-off run of 24 December 2026
+(``signoff run signoff/cayds.toml`` and ``signoff run
+signoff/int1_core.toml``, at commit 5ebb6b5, 02:18 to 02:41 UTC), before
+OTA1's choppers; those of rows C1 to CI1 from the clean-clone CI run of 25
+December 2026 (commit c73e0a3) and the ``signoff sim`` runs each row names.
+OTA1 and its switched-capacitor network are simulated from their
+extracted layouts; "worst" is the worst of tt, ss_cold, ss_hot and
+ff_cold. Severity: high (a specification row or the loop fails), medium (a
+budget or a check is lost), low (a measurement or a bench is weaker than
+stated).
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +260,69 @@ low (a measurement or a bench is weaker than stated).
        1 kHz as band, 2^17 clocks from reset (design notes)
      - pytest ``test_the_ideal_loop_reads_the_projects_sqnr_definition``:
        114.12 dB periodic, 112.47 dB symmetric
+   * - C1
+     - chopping OTA1 cannot remove int1's offset: the top-plate switches
+       sit outside the choppers (about 1.6..2 mV 3 sigma chopped)
+     - high
+     - chopped budget 2 mV 3 sigma: P2's top-plate switches on a quarter
+       of their area (n 12/0.15, p 12/0.5); the input swap (crossed input
+       switches on P1DX, SW from the logic) for what is left
+     - ``int1_offset`` (signoff/modes.toml) offset_chop {OFFCHOP}, offset_nochop
+       {OFFNOCHOP} ({OFFRUN}); ``dcmean_swap`` swap_half_diff {SWAP}
+       ({SWAPRUN}), a listed miss by 1e-5: the modulator's gain error,
+       which the trim (later work) removes
+   * - C2
+     - overload recovery within 10 cycles is out of reach for clipped
+       integrators without an overload reset
+     - medium
+     - bound 30 cycles; a clamp across OTA2's outputs (two PMOS diodes each
+       way) holds x2 near 1.7..1.9 Vref, so the loop comes back in time
+     - ``overload`` (signoff/modes.toml) recover_cycles {OVL} ({OVLRUN});
+       mean of the last 80 cycles {OVLMEAN}
+   * - C3
+     - the trim rows sat on their own measurement floors
+     - medium
+     - the trim's rows from ``dcmean_nochop`` (<= 2e-4) and from 32 model
+       words a point (<= 1e-5)
+     - later work (gain_trim in ``signoff/pending``); ``dcmean_nochop``'s
+       windows are in signoff/modes.toml
+   * - C4
+     - the benches' x1 arithmetic ignored the chop
+     - high
+     - chopped, the residual over pairs of cycles; ``int1_offset`` with D
+       as 0, 1, 1, 0 and offset = drift / (a1 16)
+     - ``dcmean`` mod_x1_step chopped, worst {X1STEP} ({CIRUN});
+       ``int1_offset`` chop_toggles 0 (nominal, tt)
+   * - C5
+     - the dynamic-range row could not fail
+     - medium
+     - dr_db as the datasheet defines it (peak-SNDR level less the 0 dB
+       crossing of the line fitted over -80..-20 dBFS) >= 90; chopped SNDR
+       at least 1 dB over unchopped
+     - ``model`` rows model_dr and chop_gain at every corner: {DR}; {CHOPGAIN}
+       ({CIRUN})
+   * - L10
+     - ``make run`` ran its benches one after another, about 40 minutes
+     - medium
+     - the benches side by side, one ngspice a core, the longest first,
+       each announced with its time, the table at the end
+     - ``make run`` (README)
+   * - L11
+     - the datasheet's headline gave the DC mean without mismatch
+     - medium
+     - the headline gives int1's offset under mismatch (3 sigma) unchopped,
+       chopped and swapped, each with its run
+     - the CAYDS datasheet, headline
+   * - F1
+     - the modes had no planted faults
+     - medium
+     - ch_stuck (CH held low with CHOP = 1) and p1d_both (P1DS and P1DX in
+       the same phase 1), each a patch on a copy
+     - caught by chop_toggles and clk_p1d_both_tt in the fault pass ({CIRUN})
+   * - CI1
+     - CI could not finish within its two hours on this session's machine
+       (about 1,150 core-minutes of benches)
+     - high
+     - the modes' long rows in ``signoff/modes.toml``, outside CI, listed in
+       ``signoff/pending`` with their figures; the clock faults on tt rows
+     - the clean-clone CI run of {CIRUN}: {CITIME} minutes

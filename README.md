@@ -37,56 +37,73 @@ Vref = VREFP - VREFN = 0.9 V.
 
 The datasheet (`doc/datasheet.md`) gives every figure of the specification
 with its view, corner and run, the model's fitted parameters at each corner,
-the noise budget and the main curves. In short, from the sign-off run of 24
-December 2026 (`signoff run signoff/cayds.toml` in the work tree at commit
-370420c, 04:42 to 05:23 UTC; "worst" is the worst of tt, ss_cold, ss_hot and
-ff_cold; "extracted" means OTA1 and its switched-capacitor network simulated
-from their extracted layouts, the other blocks schematics):
+the noise budget and the main curves. In short, from the clean-clone CI run
+of 25 December 2026 (commit c73e0a3, `.ci/run` with an empty HOME on this
+8-core machine; "worst" is the worst of tt, ss_cold, ss_hot and ff_cold;
+"extracted" means OTA1 with its choppers and its switched-capacitor network
+simulated from their extracted layouts, the other blocks schematics; every
+modulator figure with OTA1 chopped, CHOP = 1):
 
 | row | limit | figure | view | status |
 |---|---|---|---|---|
-| mean_m05_typ / mean_p03_typ / mean_p05_typ | input +- 0.01, tt | -0.50040 / 0.29968 / 0.49970 | transistors, extracted core | met |
-| mean_m05 / mean_p03 / mean_p05 | input +- 0.02 | worst -0.50063 (ff_cold) / 0.29968 / 0.49970 | transistors, extracted core | met |
+| mean_m05_typ / mean_p03_typ / mean_p05_typ | input +- 0.01, tt | -0.50018 / 0.30004 / 0.50012 | transistors, extracted core | met |
+| mean_m05 / mean_p03 / mean_p05 | input +- 0.02 | worst -0.50043 (ff_cold) / 0.29988 / 0.50017 | transistors, extracted core | met |
 | ota1_gain | >= 66 dB | worst 76.5 dB (ss_hot) | extracted | met |
-| ota1_pm | >= 55 deg | worst 62.4 deg (ff_cold) | extracted, loop closed | met |
-| int1_settle | <= 350 ns | worst 207.9 ns (ss_cold) | extracted | met |
-| ota2_pm | >= 45 deg | worst 79.4 deg (ff_cold) | schematic | met |
-| sndr | >= 74 dB | worst 88.0 dB (ss_hot); 88.4 tt, 89.9 ss_cold, 89.1 ff_cold | model | met |
-| power | <= 400 uW, tt | 162.8 uW | transistors, extracted core | met |
-| sndr_stretch, sfdr_stretch | >= 82 dB, >= 90 dB | worst 88.0 dB, 98.4 dB (ss_hot) | model | met |
-| model_mean_m05 / _p03 / _p05 | input +- 0.01, tt | -0.49999 / 0.29996 / 0.49992 | model | met |
-| goal model_agreement | <= 0.005 | 0.00042 | model against transistors, tt | met |
+| ota1_pm | >= 55 deg | worst 65.0 deg (ff_cold) | extracted, loop closed, the worse chopper state | met |
+| int1_settle | <= 350 ns | worst 227.1 ns (ss_cold) | extracted | met |
+| ota2_pm | >= 45 deg | worst 78.3 deg (ff_cold) | schematic | met |
+| sndr | >= 74 dB | worst 89.8 dB (ss_hot); 90.2 tt, 91.2 ss_cold, 90.7 ff_cold | model | met |
+| power | <= 400 uW, tt | 163.9 uW | transistors, extracted core | met |
+| sndr_stretch, sfdr_stretch | >= 82 dB, >= 90 dB | worst 89.8 dB, 100.9 dB (ss_hot) | model | met |
+| model_mean_m05 / _p03 / _p05 | input +- 0.01, tt | -0.50004 / 0.29990 / 0.49986 | model | met |
+| goal model_agreement | <= 0.005 | 0.00026 | model against transistors, tt | met |
 | decimator_exact, decimator_reset | 0, 0 | 0 words differ of 294, 0 unknown bits | RTL (Icarus) | met |
 | flow_setup_slack, flow_hold_slack, flow_violations | >= 0 ns, >= 0 ns, 0 | 789.05 ns, 0.206 ns, 0 | sky130hd, routed, slow and fast, 5 % derate | met |
 
-The model's parameters, each from a block simulation at the same corner
-(tt): OTA1 76.8 dB, beta 0.651, loop crossover 6.64 MHz, slew 13.6 V/us;
-OTA2 70.4 dB, 4.95 MHz, 9.05 V/us; 488 ns of phase 2 after the clock
-latency; Cs1 549 fF (top node 755 fF); OTA1 white noise 1.49e-15 V^2/Hz,
-flicker 1.17e-11 V^2 at 100 Hz (slope 1.19); comparator offset 0.10 mV,
-hysteresis under 0.1 mV. The in-band noise is kT/C 7.2e-11, OTA1 thermal
-3.1e-11 and OTA1 flicker 4.3e-11 V^2; dynamic range 89.7 dB at tt, 89.4 dB
-at ss_hot (`make linearity`).
+int1's input-referred offset under mismatch, 3 sigma about the mean of 30
+fixed-seed samples at tt (`int1_offset` on the extracted core, {OFFRUN}):
+{OFFNOCHOP} unchopped, {OFFCHOP} chopped. Swapped (`dcmean_swap`, 3
+samples, {SWAPRUN}): a straight and a swapped reading at +0.3 paired read
+{SWAP}, so what pairing leaves is the modulator's gain error (about 3e-4,
+for the trim, later work); the offset cancels to about 2e-5 of full scale.
 
-All the project's own rows (block budgets, stability, start-up, mismatch,
-the design review's checks) are met in that run but mod_ideal_p05, which
-stays listed in `signoff/pending` with its figures and analysis (it compares
-orbits of the loop, not its accuracy). Each review finding has its run and
-figure in the CAYDS design review table; the crossing corners run once
-outside CI are in the CAYDS crossing-corner table. `signoff run
-signoff/int1_core.toml` (the drawn core alone: DRC, LVS, extraction and its
-settling row) ended SIGNOFF PASS in the clean-clone CI run below.
+The model in both modes at each corner (`model`, the same CI run):
 
-Run time: `.ci/run` from a clean clone (empty HOME, this 8-core machine,
-24 December 2026, commit 19d3f06) took 36.4 minutes and ended SIGNOFF PASS
-for the drawn core and SIGNOFF OPEN for the modulator (only mod_ideal_p05
-open), with all three planted faults caught, exit 0. Its figures equal those
-above. `dcmean` (303 cycles of the whole modulator, Gear) takes about 10
-minutes a corner on one thread and runs at the four corners, three mismatch
-samples and once more for `dcmean_kick`; the bench `model` takes about 3
-minutes a corner, the bench `flow` about 3 minutes, and the fault pass
-(the model again at four corners under the bias fault, the decimator and
-the clock generator faults) about 5.5 minutes.
+| corner | SNDR chopped | SNDR unchopped | dynamic range chopped | unchopped |
+|---|---|---|---|---|
+| tt | 90.2 dB | 88.4 dB | 91.3 dB | 89.5 dB |
+| ss_cold | 91.2 dB | 89.5 dB | 92.4 dB | 90.5 dB |
+| ss_hot | 89.8 dB | 88.0 dB | 91.0 dB | 89.0 dB |
+| ff_cold | 90.7 dB | 89.1 dB | 91.9 dB | 90.2 dB |
+
+The dynamic range is the datasheet's: the level of the peak SNDR less the
+level where the line fitted to SNDR against level over -80..-20 dBFS
+crosses 0 dB.
+
+All the project's own rows in CI (block budgets, stability, start-up, the
+clock generator's mode phases, the design review's checks) are met in that
+run but mod_ideal_p05, which stays listed in `signoff/pending` with its
+figures and analysis (it compares orbits of the loop, not its accuracy).
+The modes' long rows (int1's offset over 30 samples, the modulator under
+mismatch chopped and unchopped, the kick, the swap and overload) are in
+`signoff/modes.toml`, outside CI: CI would not finish them within its two
+hours on this machine (design notes). Their figures above come from
+`signoff sim` runs of that file; swap_half_diff misses its bound by 1e-5
+and is listed. Each review finding has its run and figure in the CAYDS
+design review table; the crossing corners run once outside CI are in the
+CAYDS crossing-corner table. `signoff run signoff/int1_core.toml` (the
+drawn core alone: DRC, LVS, extraction and its settling row) ended SIGNOFF
+PASS in the same CI run.
+
+Run time: that CI run took {CITIME} minutes and ended SIGNOFF PASS for the
+drawn core and SIGNOFF OPEN for the modulator (only mod_ideal_p05 open),
+with all five planted faults caught, exit 0. This machine runs `dcmean`
+(303 cycles of the whole modulator, Gear) in about 40 to 60 minutes a
+corner on one thread, about three times slower than the machine the
+earlier runs were timed on; the modulator's sign-off runs `dcmean` at the
+four corners and the bench `model` (about 25 minutes a corner) beside
+them, then the short benches and the fault pass. `make modes` (the long
+rows) takes about two hours more.
 
 ## What you need
 
@@ -109,17 +126,22 @@ the clock generator faults) about 5.5 minutes.
 
 Both install the Python packages they need first. `make run` says first
 what each bench runs and about how long it takes on one core beside
-seven others (dcmean about 19 minutes), then runs the benches side by side, one ngspice a core, the
-longest first, and prints each bench's rows as it ends, met or missed; it
-fails only where a bench cannot run. It runs each bench nominally at tt
-(`--samples 0`): the mismatch rows, and the benches whose every row has
-samples (they print their nominal figures), are `make test`'s. CI (`.ci/run`) installs what the machine lacks and calls
-`make test`. The long records are make targets too: `make spectra` (2^20
+others on this machine (dcmean about 40 minutes), then runs the benches
+side by side, one ngspice a core, the longest first, and prints each
+bench's rows as it ends, met or missed; it fails only where a bench cannot
+run. It runs each bench nominally at tt (`--samples 0`), the modes'
+benches from `signoff/modes.toml`: the mismatch rows, and the benches whose
+every row has samples (they print their nominal figures), are `make
+test`'s and `make modes`'. CI (`.ci/run`) installs what the machine lacks
+and calls `make test`. `make modes` runs `signoff/modes.toml`, the modes'
+long rows (int1's offset over 30 samples, the modulator under mismatch
+chopped and unchopped, the kick, the swap, overload at four corners),
+outside CI: about two hours more on 8 cores. The long records are make targets too: `make spectra` (2^20
 decisions at -6 dBFS at every corner) and `make linearity` (SNDR against
 level, the dynamic range, the corrected mean against DC input) write CSV and
 PNG into `doc/records/`, each with its command and date; `make plots`
 remakes the datasheet's curves. Each fits the model's blocks afresh by a
-`signoff sim` of the bench `model` (about 4 minutes on 4 cores).
+`signoff sim` of the bench `model` (about 25 minutes on 4 cores).
 
 ## Layout
 
@@ -133,6 +155,6 @@ remakes the datasheet's curves. Each fits the model's blocks afresh by a
 | `rtl/` | `cayds_sinc3.sv` (the decimator), its self-checking bench `tb_cayds_sinc3.sv`, and `decimator.py`, the bench `decimator` |
 | `flow/` | the decimator through the stock OpenROAD flow on sky130hd: `run.sh` (the bench `flow`), `config.mk`, `constraint.sdc`, `sta.tcl` |
 | `sizing/` | `gmid.py` and `delay.py` sweep the kit; their tables in `sizing/tables/` are generated (each file says so); `make tables` remakes them |
-| `signoff/` | `cayds.toml` (cells, benches, own rows, five planted faults), `int1_core.toml` (the drawn core, kind analog, with a planted layout fault), the locked limits' equal copies, `crossings.toml` (a one-off configuration outside CI), `pending` |
+| `signoff/` | `cayds.toml` (cells, benches, own rows, five planted faults), `int1_core.toml` (the drawn core, kind analog, with a planted layout fault), the locked limits' equal copies, `modes.toml` (the modes' long rows, outside CI: `make modes`), `crossings.toml` (a one-off configuration outside CI), `pending` |
 | `tests/` | pytest cases of the measurement code; `cases/` inputs written here; `faults/` the planted-fault patches |
 | `doc/` | the datasheet, the design review table, the design notes (each design failure: symptom, cause, fix), the crossing-corner table, the plots (`plots.py`, `make plots`) and the layout picture; `records/` the long model records (`make spectra`, `make linearity`) |

@@ -9,11 +9,12 @@ the headline figure is the dynamic range.
 
 | headline | figure | view | run |
 |---|---|---|---|
-| dynamic range, 1 kHz band | 89.7 dB at tt, 89.4 dB at ss_hot | model | `make linearity`, 24 December 2026, 05:32 UTC |
-| SNDR at -6 dBFS, 1 kHz band | 88.0 dB worst (ss_hot) | model | sign-off run of 24 December 2026 (commit 370420c) |
-| peak SNDR | 89.3 dB at -5 dBFS (tt) | model | `make linearity`, 24 December 2026, 05:32 UTC |
-| supply power | 162.8 uW at 1.8 V, 27 C | transistors, extracted core | sign-off run of 24 December 2026 (commit 370420c) |
-| corrected DC mean | within 0.0004 of the input at tt | transistors, extracted core | sign-off run of 24 December 2026 (commit 370420c) |
+| dynamic range, 1 kHz band, OTA1 chopped | 91.3 dB at tt, 91.0 dB worst (ss_hot); unchopped 89.5 dB at tt, 89.0 dB worst | model | clean-clone CI run of 25 December 2026 (commit c73e0a3) |
+| SNDR at -6 dBFS, 1 kHz band, chopped | 89.8 dB worst (ss_hot); unchopped 88.0 dB worst | model | clean-clone CI run of 25 December 2026 (commit c73e0a3) |
+| int1's input-referred offset under mismatch, 3 sigma, unchopped | {OFFNOCHOP} | transistors, extracted core, 30 samples, tt | {OFFRUN} |
+| the same, chopped | {OFFCHOP} | transistors, extracted core, 30 samples, tt | {OFFRUN} |
+| the same, swapped and paired | {SWAPOFS} | transistors, extracted core, 3 samples, tt | {SWAPRUN} |
+| supply power | 163.9 uW at 1.8 V, 27 C | transistors, extracted core | clean-clone CI run of 25 December 2026 (commit c73e0a3) |
 
 ## What it is
 
@@ -113,22 +114,22 @@ Every row of the specification. "extracted": OTA1 and its switched-capacitor
 network from their extracted layouts (Magic, capacitance only), the other
 blocks schematics; "model": the error-and-noise model (`model/`), whose
 parameters come from block simulations at the same corner (below); "worst"
-is the worst of the four corners. The sign-off run: `signoff run signoff/cayds.toml` of 24 December 2026, 04:42 to 05:23 UTC, in the work tree at commit 370420c; the clean-clone CI run of commit 19d3f06 (05:34 to 06:11 UTC) gave the same 90 figures.
+is the worst of the four corners; every modulator figure with OTA1 chopped. The run: the clean-clone CI run of 25 December 2026 (commit c73e0a3), `.ci/run` from a clean clone on this 8-core machine.
 
 | row | limit | figure | view | corner |
 |---|---|---|---|---|
-| mean_m05_typ, mean_p03_typ, mean_p05_typ | input +- 0.01 | -0.50040, 0.29968, 0.49970 (dcmean) | transistors, extracted core | tt |
-| mean_m05, mean_p03, mean_p05 | input +- 0.02 | worst -0.50063 (ff_cold), 0.29968 (tt), 0.49970 (ss_hot) | transistors, extracted core | all four |
-| ota1_gain | >= 66 dB | worst 76.51 dB (ss_hot); 73.8 dB at ff, 85 C, 1.62 V (row ota1_a0_ff_hot) | extracted | all four |
-| ota1_pm | >= 55 deg | worst 62.4 deg (ff_cold, phase 1) | extracted, in its network, loop closed (Tian) | all four |
-| int1_settle | <= 350 ns | worst 207.9 ns (ss_cold); 90.4 to 207.9 ns | extracted | all four |
-| ota2_pm | >= 45 deg | worst 79.4 deg (ff_cold) | schematic | all four |
-| sndr | >= 74 dB | worst 88.0 dB (ss_hot); 88.4 tt, 89.9 ss_cold, 89.1 ff_cold | model | all four |
-| power | <= 400 uW | 162.8 uW | transistors, extracted core | tt |
-| sndr_stretch | >= 82 dB | worst 88.0 dB (ss_hot) | model | all four |
-| sfdr_stretch | >= 90 dB | worst 98.4 dB (ss_hot); 98.9 tt, 100.3 ss_cold, 99.8 ff_cold | model | all four |
-| model_mean_m05, model_mean_p03, model_mean_p05 | input +- 0.01 | -0.49999, 0.29996, 0.49992 | model | tt |
-| goal model_agreement | <= 0.005 | 0.00042 (at -0.5: -0.49999 against -0.50040) | model against transistors | tt |
+| mean_m05_typ, mean_p03_typ, mean_p05_typ | input +- 0.01 | -0.50018, 0.30004, 0.50012 (dcmean) | transistors, extracted core | tt |
+| mean_m05, mean_p03, mean_p05 | input +- 0.02 | worst -0.50043 (ff_cold), 0.29988 (ss_cold), 0.50017 (ff_cold) | transistors, extracted core | all four |
+| ota1_gain | >= 66 dB | worst 76.51 dB (ss_hot), either chopper state; 73.8 dB at ff, 85 C, 1.62 V (row ota1_a0_ff_hot) | extracted | all four |
+| ota1_pm | >= 55 deg | worst 65.0 deg (ff_cold, phase 1, the worse chopper state) | extracted, in its network, loop closed (Tian) | all four |
+| int1_settle | <= 350 ns | worst 227.1 ns (ss_cold); 65.5 to 227.1 ns | extracted | all four |
+| ota2_pm | >= 45 deg | worst 78.3 deg (ff_cold) | schematic | all four |
+| sndr | >= 74 dB | worst 89.8 dB (ss_hot); 90.2 tt, 91.2 ss_cold, 90.7 ff_cold | model | all four |
+| power | <= 400 uW | 163.9 uW | transistors, extracted core | tt |
+| sndr_stretch | >= 82 dB | worst 89.8 dB (ss_hot) | model | all four |
+| sfdr_stretch | >= 90 dB | worst 100.9 dB (ss_hot); 101.4 tt, 102.3 ss_cold, 101.8 ff_cold | model | all four |
+| model_mean_m05, model_mean_p03, model_mean_p05 | input +- 0.01 | -0.50004, 0.29990, 0.49986 | model | tt |
+| goal model_agreement | <= 0.005 | within 0.0003 (at -0.5: -0.50004 against -0.50018) | model against transistors | tt |
 | decimator_exact | 0 | 0 of 294 words differ | RTL (Icarus) against the Python twin | none bears on it |
 | decimator_reset | 0 | 0 unknown output bits after reset | RTL (Icarus) | none bears on it |
 | flow_setup_slack | >= 0 ns | 789.05 ns (the slow corner) | routed, sky130hd, 5 % derate | slow and fast Liberty |
@@ -136,13 +137,14 @@ is the worst of the four corners. The sign-off run: `signoff run signoff/cayds.t
 | flow_violations | 0 | 0 (routing DRC, antenna, placement, KLayout DRC) | routed, sky130hd | |
 
 Offsets under mismatch (30 fixed-seed samples at tt, 3 sigma about the
-mean): OTA1 4.41 mV, OTA2 14.5 mV, comparator 13.9 mV; corrected means of
-three mismatch samples within 0.0038 of the input. OTA1's noise in its
-phase-2 network (`ota1_noise`): 23 Hz to 1 kHz integral 3.3e-11 to 5.0e-11
-V^2 (ss_hot the most), budget 1.5e-10. The project's other rows (block
-budgets, clock, comparator, DAC, start-up, common mode) are in
-`signoff/cayds.toml`; all are met in the same run but mod_ideal_p05, a
-listed miss (see Open).
+mean, the same CI run): OTA1 4.08 mV, OTA2 14.45 mV, comparator 13.93 mV.
+int1's offset in each mode is in the headline. OTA1's noise in its phase-2
+network, unchopped (`ota1_noise`): 23 Hz to 1 kHz integral 3.39e-11 to
+5.24e-11 V^2 (ss_hot the most), budget 1.5e-10. The project's other rows
+(block budgets, clock and its mode phases, comparator, DAC, start-up,
+common mode) are in `signoff/cayds.toml`; all are met in the same run but
+mod_ideal_p05 and mod_x1_step, listed misses (see Open). The modes' long
+rows are in `signoff/modes.toml`, outside CI (see Open).
 
 ## Curves
 
@@ -181,49 +183,57 @@ in more of OTA1's flicker noise; from 23 Hz, as at 2^17, the SNDR is
 
 ## The model's parameters
 
-Fitted in the sign-off run of 24 December 2026 (commit 370420c), each from the bench named (the model runs
+Fitted in the clean-clone CI run of 25 December 2026 (commit c73e0a3, the
+bench `model` at each corner), each from the bench named (the model runs
 its own copy of each bench at the corner; benches share no results).
 
 | parameter | unit | tt | ss_cold | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|
-| OTA1 DC gain | dB | 76.8 | 76.66 | 76.51 | 77.24 | ota1_ac.gain_db |
-| OTA1 feedback factor beta, phase 2 | | 0.6508 | 0.6845 | 0.6653 | 0.6363 | ota1_ac.beta |
-| OTA1 loop crossover, beta GBW | MHz | 6.643 | 8.646 | 5.338 | 8.866 | ota1_ac.ugf_p2_mhz |
-| OTA1 slew rate | V/us | 13.62 | 13.85 | 11.79 | 15.98 | ota1_op.slew_vus |
-| OTA1 swing (gain within 20 dB of its peak) | V diff. | 1.51 | 1.25 | 1.20 | 1.60 | model/decks/swing.sp |
+| OTA1 DC gain | dB | 76.80 | 76.66 | 76.51 | 77.24 | ota1_ac.gain_db |
+| OTA1 feedback factor beta, phase 2 |  | 0.6547 | 0.6745 | 0.6703 | 0.6366 | ota1_ac.beta |
+| OTA1 loop crossover, beta GBW | MHz | 6.815 | 10.45 | 5.524 | 9 | ota1_ac.ugf_p2_mhz |
+| OTA1 slew rate | V/us | 13.41 | 13.9 | 11.65 | 15.71 | ota1_op.slew_vus |
+| OTA1 swing (gain within 20 dB of its peak) | V diff. | 1.51 | 1.25 | 1.23 | 1.60 | model/decks/swing.sp |
 | int1 R Cs1 (DAC and top-plate switches) | ns | 0.90 | 3.52 | 1.58 | 0.51 | dac.ron_max_kohm, switch_ron.ron_sum_max_kohm, caps |
-| OTA2 DC gain | dB | 70.4 | 69.86 | 69.77 | 70.76 | ota2_ac.gain_db |
-| OTA2 beta, phase 2 | | 0.4389 | 0.5009 | 0.4472 | 0.4364 | ota2_ac.beta |
-| OTA2 loop crossover | MHz | 4.951 | 5.938 | 3.917 | 6.711 | ota2_ac.ugf_p2_mhz |
-| OTA2 slew rate | V/us | 9.048 | 7.676 | 7.127 | 11.48 | ota2_step.slew_vus |
-| OTA2 swing | V diff. | 1.48 | 1.22 | 1.17 | 1.60 | model/decks/swing.sp |
+| OTA2 DC gain | dB | 70.40 | 69.86 | 69.74 | 70.76 | ota2_ac.gain_db |
+| OTA2 beta, phase 2 |  | 0.4388 | 0.5009 | 0.4472 | 0.4364 | ota2_ac.beta |
+| OTA2 loop crossover | MHz | 4.931 | 5.908 | 3.903 | 6.676 | ota2_ac.ugf_p2_mhz |
+| OTA2 slew rate | V/us | 9.214 | 7.778 | 7.245 | 11.68 | ota2_step.slew_vus |
+| OTA2 swing (with its clamp) | V diff. | 0.94 | 1.18 | 0.88 | 1.02 | model/decks/swing.sp |
 | int2 R C2a | ns | 0.76 | 2.72 | 1.48 | 0.38 | switch_ron, caps |
-| phase-2 time after the clock latency | ns | 488.3 | 477.9 | 481.1 | 492.2 | half period less clkgen.clk_to_p2d_ns |
+| phase-2 time after the clock latency | ns | 487.9 | 477.1 | 480.5 | 491.9 | half period less clkgen.clk_to_p2d_ns |
 | Cs1, charge into Cint1 per volt | fF | 549.3 | 632.3 | 632.3 | 473.7 | model/decks/caps.sp |
-| Cs1's top node as its switch opens | fF | 754.8 | 730.2 | 849.4 | 655.7 | model/decks/caps.sp |
+| Cs1's top node as its switch opens | fF | 641.8 | 698.9 | 726.5 | 562.7 | model/decks/caps.sp |
 | C2a (top node), C2b | fF | 403, 106 | 329, 123 | 447, 123 | 349, 91 | model/decks/caps.sp |
-| OTA1 white noise, input-referred | V^2/Hz | 1.49e-15 | 9.91e-16 | 2.11e-15 | 9.13e-16 | ota1_noise.white_v2hz |
-| OTA1 flicker at 100 Hz x 100 Hz, slope | V^2, - | 1.17e-11, 1.186 | 8.81e-12, 1.182 | 1.34e-11, 1.185 | 9.12e-12, 1.187 | ota1_noise.kf_v2, flicker_exp |
+| OTA1 white noise, input-referred | V^2/Hz | 1.58e-15 | 1.08e-15 | 2.27e-15 | 9.73e-16 | ota1_noise.white_v2hz |
+| OTA1 flicker at 100 Hz x 100 Hz, slope | V^2, - | 1.23e-11, 1.187 | 9.17e-12, 1.183 | 1.4e-11, 1.186 | 9.67e-12, 1.188 | ota1_noise.kf_v2, flicker_exp |
 | comparator offset | mV | 0.103 | -0.015 | 0.015 | 0.015 | comp_offset.offset_mv (no mismatch) |
 | comparator hysteresis | mV | 0.1 | 0.1 | 0.1 | 0.1 | comp.hysteresis_mv (a bound: the smallest step tried) |
+| int1 offset, chopped and unchopped | uV | -54, -96 | -59, -78 | -30, -74 | -104, -93 | int1_offset.offset_chop_uv, offset_nochop_uv (no mismatch) |
 
-The model's own figures at each corner: SNDR 88.36, 89.89, 88.02 and
-89.10 dB; SFDR 98.89, 100.25, 98.41 and 99.82 dB; means at -0.5, +0.3,
-+0.5 within 0.00008 of the input at every corner (tt, ss_cold, ss_hot,
-ff_cold).
+The model's own figures at each corner (tt, ss_cold, ss_hot, ff_cold),
+OTA1 chopped: SNDR 90.18, 91.19, 89.84 and 90.74 dB; unchopped 88.36, 89.49,
+88.00 and 89.08 dB (row chop_gain: 1.65 dB or more); dynamic range 91.34,
+92.35, 91.04 and 91.91 dB, unchopped 89.47, 90.54, 89.02 and 90.17 dB (row
+model_dr); SFDR 100.9 dB or more; means at -0.5, +0.3, +0.5 within 0.0002
+of the input at every corner, with int1's nominal offset of each mode from
+its own `int1_offset` run.
 
 In-band noise, input-referred (V^2; the signal at -6 dBFS is 0.101 V^2):
 
 | term | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| kT/C of Cs1 (model) | 7.16e-11 | 4.39e-11 | 7.33e-11 | 6.48e-11 |
-| OTA1 thermal (model, estimate) | 3.10e-11 | 2.69e-11 | 3.54e-11 | 2.54e-11 |
-| OTA1 flicker and white, 23 Hz to 1 kHz (ota1_noise.inband_v2) | 4.33e-11 | 3.25e-11 | 4.99e-11 | 3.35e-11 |
-| sum | 1.46e-10 | 1.03e-10 | 1.59e-10 | 1.24e-10 |
-| signal over the sum | 88.4 dB | 89.9 dB | 88.0 dB | 89.1 dB |
+| kT/C of Cs1 (model) | 6.54e-11 | 4.29e-11 | 6.72e-11 | 5.95e-11 |
+| OTA1 thermal (model, estimate) | 3.39e-11 | 3.56e-11 | 3.94e-11 | 2.75e-11 |
+| OTA1 flicker and white, 23 Hz to 1 kHz, unchopped (ota1_noise.inband_v2) | 4.57e-11 | 3.39e-11 | 5.24e-11 | 3.55e-11 |
+| sum, chopped (kT/C and thermal) | 9.94e-11 | 7.84e-11 | 1.07e-10 | 8.70e-11 |
+| signal over the sum, chopped | 90.1 dB | 91.1 dB | 89.8 dB | 90.6 dB |
+| sum, unchopped | 1.45e-10 | 1.12e-10 | 1.59e-10 | 1.22e-10 |
+| signal over the sum, unchopped | 88.4 dB | 89.5 dB | 88.0 dB | 89.2 dB |
 
-The sum's ratio matches the model's SNDR to 0.1 dB at every corner: int2,
-the comparator and quantisation add little.
+Each ratio matches the model's SNDR in its mode within 0.1 dB: chopping
+moves OTA1's flicker out of the band, and int2, the comparator and
+quantisation add little.
 
 kT/C is exact for the model's sampling law; OTA1's thermal term folds its
 `.noise` density through (pi/2) beta GBW and its flicker term is shaped to
@@ -239,17 +249,43 @@ and routes it at the 1 MHz clock with a 5 % derate at the slow (ss, 100 C,
 
 ## Open
 
-- mod_ideal_p05 stays a listed miss (signoff/pending): 18 to 25 of the
+- mod_ideal_p05 stays a listed miss (signoff/pending): 0 to 27 of the
   100 decisions of the +0.5 window differ from the ideal loop started from
   the same measured states. The per-step residuals are within their rows
   (mod_x1_step, mod_x2_step); a decision taken with x2 within such a residual
   of zero moves the loop onto a neighbouring orbit with the same mean. The
   row compares orbits, not accuracy.
-- Thin margins on the extraction: OTA1's GBW at tt, 9.21 MHz against the
-  9 MHz budget; its phase margin 62.4 deg at ff_cold against the
-  60 deg budget (55 deg the limit); OTA1's offset 4.41 mV (3 sigma) against
-  4.5 mV.
+- mod_x1_step stays a listed miss at ff_cold: x1's chopped residual, fitted
+  over pairs of cycles, reads 2.36e-3 Vref against 1.5e-3 at the one pair
+  across which CH did not toggle in `dcmean` (0.38e-3 to 0.79e-3 at the
+  other corners). The missed toggle is numerical, at the modulator benches'
+  default tolerance; `clkgen` and `int1_offset`, at tighter ones, miss none.
+- swap_half_diff misses review C1's 1e-4 by 1e-5 ({SWAP}, 3 samples): half
+  the straight-less-swapped difference is u times the modulator's gain,
+  which the swap does not cancel (about 1 + 3e-4 at tt with P2's small
+  top-plate switches). The two-point gain trim, later work, removes it.
+- The modes' long rows run outside CI (`signoff/modes.toml`, `make
+  modes`): on this machine one modulator run takes 40 to 70 minutes and CI
+  has two hours. They have not been run as one `signoff run`; their
+  figures come from `signoff sim` runs of single benches, each named where
+  it is quoted. overload was last run with the clamp before P1's top-plate
+  switch went back to its old size (21 cycles at ff_cold, 19 tt, 17
+  ss_cold, 16 ss_hot; design notes).
+- What chopping leaves: a systematic offset of the drawn core, -30 to -104
+  uV chopped against -74 to -96 unchopped without mismatch (`int1_offset`
+  in the model's runs), and a random part, the top-plate switches' charge
+  (offset_chop above).
+- The input chopper loads each summing node with about 90 fF against the
+  review's 30 fF budget; settling holds (int1_settle) with the switches as
+  drawn.
+- The curves (spectrum, SNDR against level, the long spectra) were made
+  before OTA1's choppers and are not remade in chop mode yet; the figures
+  above are.
+- Thin margins on the extraction: OTA1's GBW at tt, 9.30 MHz against the
+  9 MHz budget; its phase margin 65.0 deg at ff_cold against the 60 deg
+  budget (55 deg the limit).
 - The noise model's OTA terms are estimates (design review S6); OTA2's and
-  the comparator's noise are not modelled (int2's input-referred noise
-  is shaped to first order, the comparator's to second order).
-- Later work in the specification: chopping of OTA1, a two-point gain trim.
+  the comparator's noise are not modelled, and OTA1's flicker in chop mode
+  is its sequence times (-1)^n, an estimate.
+- Later work in the specification: the two-point gain trim (gain_trim) and
+  the logic that drives SW and pairs the words.

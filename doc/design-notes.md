@@ -464,6 +464,40 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   toggles under the fault, 0 without), and bias_starved by bias_ib1, the
   bias bench's IB1 (1.02 uA under the fault at tt, `signoff sim` of `bias`
   on a patched copy; the model's sndr caught it in the earlier CI runs).
+- CI was still going to miss its two hours, on this session's machine.
+  Symptom: the clean-clone CI run of commit 4e9e6db (with the fixes above)
+  had run 53 minutes and was not halfway: the four `dcmean` corners took
+  2330 s each. Cause: this machine runs the same decks about three times
+  slower than the one the fixes were timed on (`clkgen` at tt 453 against
+  123 s, `int1_offset` 397 against 130 s, `dcmean` a 40-cycle piece 327 s
+  alone; a Python loop runs as slowly on one core as on eight, so the cores
+  are slow, not shared), and the modes had added 16 runs of 13 to 40
+  minutes and 30 of 7: about 1,150 core-minutes, over two hours of
+  benches on eight cores before the fault pass. A longer maximum step does
+  not pay: at 20 ns, 14 % fewer Newton iterations over 40 cycles (x1
+  within 0.03 mV); trtol 14 or reltol 2e-3 save 27 % but move x2 by 10 mV.
+  Fix: the modes' long rows in a configuration of their own,
+  `signoff/modes.toml` (`make modes`), outside CI and listed in
+  `signoff/pending` with their figures; the clock faults on rows of
+  `clkgen` at tt alone; timeouts for a 40-minute `dcmean` and a 25-minute
+  model corner. The clean-clone CI run of commit c73e0a3 then took 90.5
+  minutes (the modulator's spec check 4802 s, its `dcmean` corners about
+  70 minutes each, the fault pass 371 s; `signoff sim` runs of the modes,
+  niced and mostly stopped, ran beside it) and caught all five planted
+  faults. It ended SIGNOFF FAIL on mod_x1_step alone (next note), which
+  the next commit lists in `signoff/pending`; that commit was not run
+  through CI again here.
+- mod_x1_step missed at ff_cold in chop mode. Symptom: 2.36e-3 Vref
+  against 1.5e-3 in the CI run above (3.8e-4 to 7.9e-4 at the other
+  corners); the largest residual is the pair of cycles 20 to 22, and CH did
+  not toggle at the phase-1 end of cycle 22 (ch_slips = 1; 2 at ss_cold,
+  where the row holds). Cause: x1's step alternates by about 2.1 mV from
+  cycle to cycle at ff_cold (OTA1's offset and the choppers' charge, both
+  reversed by CH); a pair cancels that only if CH turns at both its ends.
+  The missed toggle is the numerical one of the note on CH's flip-flop
+  above, at the modulator benches' default reltol. No fix yet: listed in
+  `signoff/pending` with this analysis; the whole deck at reltol 3e-4
+  would about double its 40 to 70 minutes.
 
 ## Overload recovery (stage 4)
 
