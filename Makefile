@@ -17,7 +17,7 @@ MODE_BENCHES := dcmean_nochop dcmean_kick dcmean_swap overload
 # bench:minutes at tt on one core, longest first (the order make run starts
 # them in), rounded up from runs on this 8-core machine of 24 and 25
 # December 2026, several runs at once
-BENCHES_TT := dcmean:40 dcmean_nochop:40 dcmean_kick:40 dcmean_swap:27 model:25 overload:22 \
+BENCHES_TT := dcmean:40 dcmean_nochop:40 dcmean_kick:40 overload:40 dcmean_swap:35 model:25 \
   startup:13 clkgen_rst:8 clkgen:8 int1_offset:7 flow:7 int1_step:5 ota2_ac:3 int2_dac:2 \
   dac:2 ota1_ac:1 int1_switch:1 switch_ron:1 bias:1 ota1_op:1 ota1_cm:1 ota2_step:1 comp:1 \
   ota1_noise:1 decimator:1

@@ -61,10 +61,10 @@ modulator figure with OTA1 chopped, CHOP = 1):
 | flow_setup_slack, flow_hold_slack, flow_violations | >= 0 ns, >= 0 ns, 0 | 789.05 ns, 0.206 ns, 0 | sky130hd, routed, slow and fast, 5 % derate | met |
 
 int1's input-referred offset under mismatch, 3 sigma about the mean of 30
-fixed-seed samples at tt (`int1_offset` on the extracted core, {OFFRUN}):
-{OFFNOCHOP} unchopped, {OFFCHOP} chopped. Swapped (`dcmean_swap`, 3
-samples, {SWAPRUN}): a straight and a swapped reading at +0.3 paired read
-{SWAP}, so what pairing leaves is the modulator's gain error (about 3e-4,
+fixed-seed samples at tt (`int1_offset` on the extracted core, `signoff sim signoff/modes.toml int1_offset --corner tt` of 25 December 2026, the design of commit c73e0a3):
+3.07 mV (mean -202 uV, band -3268..+2865 uV) unchopped, 1.52 mV (mean -69 uV, band -1592..+1454 uV) chopped. Swapped (`dcmean_swap`, 3
+samples, `signoff sim signoff/modes.toml dcmean_swap --corner tt` of 25 December 2026): a straight and a swapped reading at +0.3 paired read
+0.300096..0.300106, so what pairing leaves is the modulator's gain error (about 3e-4,
 for the trim, later work); the offset cancels to about 2e-5 of full scale.
 
 The model in both modes at each corner (`model`, the same CI run):
@@ -82,8 +82,9 @@ crosses 0 dB.
 
 All the project's own rows in CI (block budgets, stability, start-up, the
 clock generator's mode phases, the design review's checks) are met in that
-run but mod_ideal_p05, which stays listed in `signoff/pending` with its
-figures and analysis (it compares orbits of the loop, not its accuracy).
+run but mod_ideal_p05 (it compares orbits of the loop, not its accuracy)
+and mod_x1_step at ff_cold, both listed in `signoff/pending` with their
+figures and analysis.
 The modes' long rows (int1's offset over 30 samples, the modulator under
 mismatch chopped and unchopped, the kick, the swap and overload) are in
 `signoff/modes.toml`, outside CI: CI would not finish them within its two
@@ -95,15 +96,18 @@ CAYDS crossing-corner table. `signoff run signoff/int1_core.toml` (the
 drawn core alone: DRC, LVS, extraction and its settling row) ended SIGNOFF
 PASS in the same CI run.
 
-Run time: that CI run took {CITIME} minutes and ended SIGNOFF PASS for the
-drawn core and SIGNOFF OPEN for the modulator (only mod_ideal_p05 open),
-with all five planted faults caught, exit 0. This machine runs `dcmean`
-(303 cycles of the whole modulator, Gear) in about 40 to 60 minutes a
-corner on one thread, about three times slower than the machine the
-earlier runs were timed on; the modulator's sign-off runs `dcmean` at the
-four corners and the bench `model` (about 25 minutes a corner) beside
-them, then the short benches and the fault pass. `make modes` (the long
-rows) takes about two hours more.
+Run time: that CI run took 90.5 minutes (the modulator's spec check 80
+minutes, its fault pass 6) and caught all five planted faults. It ended
+SIGNOFF PASS for the drawn core and SIGNOFF FAIL for the modulator on
+mod_x1_step at ff_cold alone (a numerical CH slip, see the datasheet's
+Open), which the next commit lists in `signoff/pending`, so that the
+modulator's verdict is SIGNOFF OPEN (mod_ideal_p05 and mod_x1_step open);
+that commit was not run through CI again. This machine runs `dcmean` (303
+cycles of the whole modulator, Gear) in 40 to 70 minutes a corner on one
+thread, about three times slower than the machine the earlier runs were
+timed on; the sign-off runs `dcmean` at the four corners with the bench
+`model` (about 25 minutes a corner) beside them, then the short benches
+and the fault pass.
 
 ## What you need
 

@@ -11,9 +11,9 @@ the headline figure is the dynamic range.
 |---|---|---|---|
 | dynamic range, 1 kHz band, OTA1 chopped | 91.3 dB at tt, 91.0 dB worst (ss_hot); unchopped 89.5 dB at tt, 89.0 dB worst | model | clean-clone CI run of 25 December 2026 (commit c73e0a3) |
 | SNDR at -6 dBFS, 1 kHz band, chopped | 89.8 dB worst (ss_hot); unchopped 88.0 dB worst | model | clean-clone CI run of 25 December 2026 (commit c73e0a3) |
-| int1's input-referred offset under mismatch, 3 sigma, unchopped | {OFFNOCHOP} | transistors, extracted core, 30 samples, tt | {OFFRUN} |
-| the same, chopped | {OFFCHOP} | transistors, extracted core, 30 samples, tt | {OFFRUN} |
-| the same, swapped and paired | {SWAPOFS} | transistors, extracted core, 3 samples, tt | {SWAPRUN} |
+| int1's input-referred offset under mismatch, 3 sigma, unchopped | 3.07 mV (mean -202 uV, band -3268..+2865 uV) | transistors, extracted core, 30 samples, tt | `signoff sim signoff/modes.toml int1_offset --corner tt` of 25 December 2026, the design of commit c73e0a3 |
+| the same, chopped | 1.52 mV (mean -69 uV, band -1592..+1454 uV) | transistors, extracted core, 30 samples, tt | `signoff sim signoff/modes.toml int1_offset --corner tt` of 25 December 2026, the design of commit c73e0a3 |
+| the same, swapped and paired | paired readings at +0.3 within 1.0e-5 of full scale of each other over 3 samples (about 9 uV at int1's input) where the straight ones spread 1.1e-3; all 1.0e-4 high, the gain error | transistors, extracted core, 3 samples, tt | `signoff sim signoff/modes.toml dcmean_swap --corner tt` of 25 December 2026 |
 | supply power | 163.9 uW at 1.8 V, 27 C | transistors, extracted core | clean-clone CI run of 25 December 2026 (commit c73e0a3) |
 
 ## What it is
@@ -129,7 +129,7 @@ is the worst of the four corners; every modulator figure with OTA1 chopped. The 
 | sndr_stretch | >= 82 dB | worst 89.8 dB (ss_hot) | model | all four |
 | sfdr_stretch | >= 90 dB | worst 100.9 dB (ss_hot); 101.4 tt, 102.3 ss_cold, 101.8 ff_cold | model | all four |
 | model_mean_m05, model_mean_p03, model_mean_p05 | input +- 0.01 | -0.50004, 0.29990, 0.49986 | model | tt |
-| goal model_agreement | <= 0.005 | within 0.0003 (at -0.5: -0.50004 against -0.50018) | model against transistors | tt |
+| goal model_agreement | <= 0.005 | 0.00026 (at +0.5: 0.49986 against 0.50012) | model against transistors | tt |
 | decimator_exact | 0 | 0 of 294 words differ | RTL (Icarus) against the Python twin | none bears on it |
 | decimator_reset | 0 | 0 unknown output bits after reset | RTL (Icarus) | none bears on it |
 | flow_setup_slack | >= 0 ns | 789.05 ns (the slow corner) | routed, sky130hd, 5 % derate | slow and fast Liberty |
@@ -260,7 +260,7 @@ and routes it at the 1 MHz clock with a 5 % derate at the slow (ss, 100 C,
   across which CH did not toggle in `dcmean` (0.38e-3 to 0.79e-3 at the
   other corners). The missed toggle is numerical, at the modulator benches'
   default tolerance; `clkgen` and `int1_offset`, at tighter ones, miss none.
-- swap_half_diff misses review C1's 1e-4 by 1e-5 ({SWAP}, 3 samples): half
+- swap_half_diff misses review C1's 1e-4 by 1e-5 (0.300096..0.300106, 3 samples): half
   the straight-less-swapped difference is u times the modulator's gain,
   which the swap does not cancel (about 1 + 3e-4 at tt with P2's small
   top-plate switches). The two-point gain trim, later work, removes it.

@@ -438,7 +438,7 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   (p 12/0.5 and 4/0.5): -1260..+1441 uV, but `dcmean_swap` read
   0.30009..0.30014 against 0.3 +- 1e-4 (clean-clone CI run, commit
   3ecd2c4); P1's only: -2274..+1673 uV, missed, swap 0.30006..0.30007;
-  P2's only (kept): {ADOPTED} (`signoff sim` of `int1_offset` and
+  P2's only (kept): 3 sigma 1.52 mV over 30 samples (band -1592..+1454 uV, unchopped 3.07 mV), swap 0.300096..0.300106 (`signoff sim` of `int1_offset` and
   `dcmean_swap`, 24 December 2026, and the CI run named in the README).
   P2's switch sets the offset and also the modulator's gain error, which
   the swap does not cancel: `dcmean` at tt reads a gain of 1.00030 with
