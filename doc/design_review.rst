@@ -11,7 +11,7 @@ rows R1 to M1 come from the sign-off run of 24 December 2026
 (``signoff run signoff/cayds.toml`` and ``signoff run
 signoff/int1_core.toml``, at commit 5ebb6b5, 02:18 to 02:41 UTC), before
 OTA1's choppers; those of rows C1 to CI1 from the clean-clone CI run of 25
-December 2026 (commit c73e0a3) and the ```signoff sim`` runs each row names.
+December 2026 (commit c73e0a3) and the ``signoff sim`` runs each row names.
 OTA1 and its switched-capacitor network are simulated from their
 extracted layouts; "worst" is the worst of tt, ss_cold, ss_hot and
 ff_cold. Severity: high (a specification row or the loop fails), medium (a
@@ -52,7 +52,7 @@ stated).
      - ``switch_ron`` (row switch_ron_top) 3.41 kOhm worst (ss_cold) and ``dac`` (row dac_ron)
        0.87 kOhm worst (ss_hot); ``int1_switch`` (row int1_switch_share):
        settling with real against ideal switches differs by 1.8..7.1 ns
-       (```signoff sim signoff/cayds.toml int1_switch``, 24 December 2026;
+       (``signoff sim signoff/cayds.toml int1_switch``, 24 December 2026;
        a network copy of bench capacitors, OTA1 extracted)
    * - R4
      - the clock's latency eats phase 2
@@ -118,7 +118,7 @@ stated).
      - high
      - both leaves carry layout keys in ``signoff/cayds.toml``
      - ``ota1_ac``, ``int1_step`` and ``dcmean`` ran on the extractions in the
-       sign-off run; ``ota1_ac`` pm at ff_cold: schematic 68.3 deg (```signoff sim signoff/cayds.toml ota1_ac --schematic``, 24 December 2026, before the ratio trim), extracted
+       sign-off run; ``ota1_ac`` pm at ff_cold: schematic 68.3 deg (``signoff sim signoff/cayds.toml ota1_ac --schematic``, 24 December 2026, before the ratio trim), extracted
        62.4 deg
    * - S1
      - a two-flip-flop reset moves RSTI a cycle later; a run with no step
@@ -277,7 +277,7 @@ stated).
      - medium
      - bound 30 cycles; a clamp across OTA2's outputs (two PMOS diodes each
        way) holds x2 near 1.7..1.9 Vref, so the loop comes back in time
-     - ``overload`` (signoff/modes.toml) recover_cycles 16 (ss_hot) to 21 (ff_cold) with the clamp (```signoff sim`` of ``overload``, 24 December 2026, before P1's top-plate switch went back to its old size; not run since);
+     - ``overload`` (signoff/modes.toml) recover_cycles 16 (ss_hot) to 21 (ff_cold) with the clamp (``signoff sim`` of ``overload``, 24 December 2026, before P1's top-plate switch went back to its old size; not run since);
        mean of the last 80 cycles not recorded in that run
    * - C3
      - the trim rows sat on their own measurement floors
@@ -291,7 +291,7 @@ stated).
      - high
      - chopped, the residual over pairs of cycles; ``int1_offset`` with D
        as 0, 1, 1, 0 and offset = drift / (a1 16)
-     - ``dcmean`` mod_x1_step chopped, worst 3.8e-4..7.9e-4 Vref at tt, ss_cold and ss_hot; 2.36e-3 at ff_cold across a numerical CH slip (listed in ``signoff/pending``) (25 December 2026 (commit c73e0a3));
+     - ``dcmean`` mod_x1_step chopped, 3.8e-4..7.9e-4 Vref at tt, ss_cold and ss_hot, 2.36e-3 at ff_cold across a numerical CH slip (listed in ``signoff/pending``), clean-clone CI run of 25 December 2026 (commit c73e0a3);
        ``int1_offset`` chop_toggles 0 (nominal, tt)
    * - C5
      - the dynamic-range row could not fail
@@ -300,7 +300,7 @@ stated).
        crossing of the line fitted over -80..-20 dBFS) >= 90; chopped SNDR
        at least 1 dB over unchopped
      - ``model`` rows model_dr and chop_gain at every corner: dr_db 91.0 (ss_hot) to 92.4 dB (ss_cold), unchopped 89.0 to 90.5; chop_gain 1.65 (ff_cold) to 1.84 dB
-       (25 December 2026 (commit c73e0a3))
+       (clean-clone CI run of 25 December 2026, commit c73e0a3)
    * - L10
      - ``make run`` ran its benches one after another, about 40 minutes
      - medium
@@ -318,11 +318,11 @@ stated).
      - medium
      - ch_stuck (CH held low with CHOP = 1) and p1d_both (P1DS and P1DX in
        the same phase 1), each a patch on a copy
-     - caught by chop_toggles and clk_p1d_both_tt in the fault pass (25 December 2026 (commit c73e0a3))
+     - caught by chop_toggles and clk_p1d_both_tt in the fault pass of the clean-clone CI run of 25 December 2026 (commit c73e0a3)
    * - CI1
      - CI could not finish within its two hours on this session's machine
        (about 1,150 core-minutes of benches)
      - high
      - the modes' long rows in ``signoff/modes.toml``, outside CI, listed in
        ``signoff/pending`` with their figures; the clock faults on tt rows
-     - the clean-clone CI run of 25 December 2026 (commit c73e0a3): 90.5 (the modulator's spec check 80), all five faults caught; SIGNOFF FAIL on mod_x1_step alone, listed in the next commit minutes
+     - the clean-clone CI run of 25 December 2026 (commit c73e0a3): 90.5 minutes (the modulator's spec check 80), all five faults caught; SIGNOFF FAIL on mod_x1_step alone, listed in the next commit, which was not run through CI again
