@@ -64,8 +64,11 @@ int1's input-referred offset under mismatch, 3 sigma about the mean of 30
 fixed-seed samples at tt (`int1_offset` on the extracted core, `signoff sim signoff/modes.toml int1_offset --corner tt` of 25 December 2026, the design of commit c73e0a3):
 3.07 mV (mean -202 uV, band -3268..+2865 uV) unchopped, 1.52 mV (mean -69 uV, band -1592..+1454 uV) chopped. Swapped (`dcmean_swap`, 3
 samples, `signoff sim signoff/modes.toml dcmean_swap --corner tt` of 25 December 2026): a straight and a swapped reading at +0.3 paired read
-0.300096..0.300106, so what pairing leaves is the modulator's gain error (about 3e-4,
-for the trim, later work); the offset cancels to about 2e-5 of full scale.
+0.300096..0.300106: the three samples agree within 1.0e-5 of full scale
+(about 9 uV at int1's input) where their straight readings spread 1.1e-3,
+and all read 1.0e-4 high, the modulator's gain error (1.0003 at tt in
+`dcmean`, for the trim, later work). The runs' timeouts were raised in a
+scratch copy; the decks are those of the commit.
 
 The model in both modes at each corner (`model`, the same CI run):
 
