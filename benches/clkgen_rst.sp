@@ -1,7 +1,9 @@
 CAYDS clkgen_rst: RST released across a CLK rise in 100 ps steps
-* CLK crosses VDD/2 at 2.5005 us; the RST fall's midpoint steps from
-* 1.5 ns before it to 1.5 ns after, 31 runs. Loads as in clkgen.
-.param trst=2.5u
+* CLK crosses VDD/2 at 1.5005 us, its second rise; the RST fall's midpoint
+* steps by 100 ps over -0.7..+0.3 ns of it, where the first stage's
+* aperture lies at every corner (-0.3..-0.1 ns), and sits at +-1 and
+* +-1.5 ns beyond: 15 runs. Loads as in clkgen.
+.param trst=1.5u
 VDD vdd 0 {vdd}
 * chopper off, input straight: the mode pins static
 VCHOP chop 0 0
@@ -21,22 +23,22 @@ CRI rsti 0 0.3p
 CRIB rstib 0 0.3p
 .control
 set num_threads=1
-* steps of at most 2 ns between edges, LTE-controlled across them
+* steps of at most 10 ns between edges (2 ns moved no figure),
+* LTE-controlled across them
 option klu
 set appendwrite
 set wr_vecnames
-let k = 0
-while k < 31
-  let t = 2.5u - 1.5n + k*100p
+* RST fall midpoint less CLK's, ps
+foreach off -1500 -1000 -700 -600 -500 -400 -300 -200 -100 0 100 200 300 1000 1500
+  let t = 1.5u + 1p*($off)
   alterparam trst = $&t
   reset
-  tran 0.5n 4.8u 2.3u 2n
+  tran 0.5n 3.8u 1.3u 10n
   let rstv = v(rst)
   let clkv = v(clk)
   let p1v = v(p1)
   let rstiv = v(rsti)
   wrdata clkgen_rst.dat rstv clkv p1v rstiv
-  let k = k + 1
 end
 .endc
 .end

@@ -4,10 +4,13 @@ CAYDS ota1_op: OTA1 supply current, slew from a step, gain at full swing
 .param cmim_l2p=31.6 cmim_l05p=15.8 cmim_l075p=19.36 cmim_l015p=8.66 cmim_l50f=5
 VDDA vdda 0 {vdd}
 VDDX vddx 0 {vdd}
+* A and E on supplies of their own, off for the step
+VDDB vddb 0 {vdd}
+VDDE vdde 0 {vdd}
 * ---- copy A: unity gain at DC, OTA1 alone on VDDA
-IRA vddx iba {ibias}
-XBA iba ib1a ib2a vddx 0 cayds_bias
-XQA ib2a ib2a vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+IRA vddb iba {ibias}
+XBA iba ib1a ib2a vddb 0 cayds_bias
+XQA ib2a ib2a vddb vddb sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XA inpa inna outpa outna cmca vbca ib1a 0 vdda vdda 0 cayds_ota1
 LA1 outpa inna 1G
 LA2 outna inpa 1G
@@ -39,10 +42,10 @@ XCMD2 cmcd outnd sky130_fd_pr__cap_mim_m3_1 w={cmim_l50f} l={cmim_l50f}
 BCD cmsd 0 V = max(V(vbcd), 0.3) + 0.5*(V(outpd) + V(outnd)) - {vcm}
 RCD cmsd cmcd 1G
 * ---- copy E: outputs held at 0.9 +- 0.4 V by 0.4 V in the feedback
-IRE vddx ibe {ibias}
-XBE ibe ib1e ib2e vddx 0 cayds_bias
-XQE ib2e ib2e vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XE inpe inne outpe outne cmce vbce ib1e 0 vddx vddx 0 cayds_ota1
+IRE vdde ibe {ibias}
+XBE ibe ib1e ib2e vdde 0 cayds_bias
+XQE ib2e ib2e vdde vdde sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XE inpe inne outpe outne cmce vbce ib1e 0 vdde vdde 0 cayds_ota1
 VOE1 outpe fbe1 dc 0.4
 VOE2 fbe2 outne dc 0.4
 LE1 fbe1 inne 1G
@@ -78,13 +81,19 @@ let ave = (v(outpe) - v(outne))/(v(inpe) - v(inne))
 let gain_swing_db = db(ave[0])
 echo "gain_swing_db = $&gain_swing_db"
 * ---- copy D: step; slew 20..80 %
-* A and E's 1 GH paths as wires: 1 GH stalled tran (design notes)
+* A and E unpowered, their 1 GH paths wires: held live, their
+* chatter set the step; 1 GH stalled tran (design notes)
 alter la1 = 1e-12
 alter la2 = 1e-12
 alter lca = 1e-12
 alter le1 = 1e-12
 alter le2 = 1e-12
 alter lce = 1e-12
+alter vdda dc = 0
+alter vddb dc = 0
+alter vdde dc = 0
+alter ira dc = 0
+alter ire dc = 0
 option method=gear
 tran 0.2n 1u 0 0.5n
 let vod = v(outpd) - v(outnd)

@@ -35,9 +35,10 @@ XCMP x2p x2n p1 rsti d db vdd 0 cayds_comp
 XDAC d p2d p2db rsti vrefp vrefn bp1p bp1n bp2p bp2n vdd 0 cayds_dac
 CD d 0 20f
 .param tstop={t0+72*tper}
-* Gear, as dcmean
+* Gear, as dcmean; steps of at most 20 ns between edges (5 ns moved
+* the common modes by under 10 uV)
 .options method=gear klu
-.tran 1n {tstop} 0 5n
+.tran 1n {tstop} 0 20n
 VPTV pvdd 0 {vdd}
 .control
 set num_threads=1

@@ -6,6 +6,9 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 run=${SIGNOFF_DIR:-$root/build/flow}
 : "${FLOW_HOME:?FLOW_HOME not set}" "${PDK_ROOT:?PDK_ROOT not set}"
 export TMPDIR=/tmp                        # yosys-abc hangs on a long TMPDIR
+# the stock Makefile is serial only: drop a calling make's -j, jobserver
+# and level (make run), or 2_1_floorplan.sdc has no rule yet
+unset MAKEFLAGS MFLAGS GNUMAKEFLAGS MAKEOVERRIDES MAKELEVEL MAKE_TERMOUT MAKE_TERMERR
 
 fail() { echo "flow: $*" >&2; exit 1; }
 orfs() { make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run" "$@"; }

@@ -6,7 +6,7 @@ import numpy as np
 from cayds.post import env, run
 from cayds.records import InputError, read_wrdata_runs, edges
 
-RUNS = 31                 # RST release times the deck steps through
+RUNS = 15                 # RST release times the deck steps through
 RELEASE_NS = 3.0          # RSTI must fall within this of a CLK rise
 
 
