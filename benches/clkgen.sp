@@ -51,9 +51,11 @@ CWCB chb 0 50f
 .control
 set num_threads=1
 save vdd clk rst chop sw p1 p1b p1d p1db p2 p2b p2d p2db p1ds p1dsb p1dx p1dxb ch chb rsti rstib i(vdd)
-* at most 0.2 ns a step: times within 0.02 ns, edges 0.03 ns, of 0.1 ns steps, in half the time
-option klu
-tran 0.1n 20.52u 0 0.2n
+* reltol 1e-4, steps up to 5 ns between edges: times and edges within
+* 0.02 ns of 0.05 ns steps (tt, ff_cold), in a quarter of the time of
+* 0.2 ns steps at the default reltol (which read the gated edges 0.09 ns slow)
+option klu reltol=1e-4
+tran 0.1n 20.52u 0 5n
 let vdd0 = v(vdd)[0]
 let vh = 0.5*vdd0
 let v10 = 0.1*vdd0

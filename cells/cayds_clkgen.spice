@@ -93,25 +93,43 @@ XLF L3 L1 QB Q2 VDD VSS cayds_clkgen_tgs
 XTSB Q2 L2 TSB VDD VSS cayds_nor2 wn=0.42 wp=1.68
 XTS TSB TS VDD VSS cayds_inv wn=0.42 wp=0.84
 
-* -- CH: a master-slave toggle on the generator's own phases, never both
-*    open: the master takes CH while P2 is high; the slave passes it on
-*    from P2D's fall to P1D's rise (SE, CLK high), so CH turns at P2D's fall, where
-*    int1 holds and neither Cs1 nor C2a loads OTA1 (at P1's rise C2a's
-*    charge drew the chop into x1, design notes). One flip-flop on its own
-*    clock raced through at the ss corners.
-XTM CHX MA P2 P2B VDD VSS cayds_clkgen_tgs
-XMA1 MA MAB VDD VSS cayds_inv wn=0.42 wp=0.84
-XMA2 MAB MAF VDD VSS cayds_inv wn=0.42 wp=0.84
-XTMF MAF MA P2B P2 VDD VSS cayds_clkgen_tgs
-* slave open: P2D and P1D both low with CLK high (not the phase-2 gap)
-XSN P2D P1D SN VDD VSS cayds_nor2 wn=0.42 wp=1.68
-XSEB SN SCK SEBX VDD VSS cayds_nand2 wn=0.42 wp=0.42
-XSE SEBX SE VDD VSS cayds_inv wn=0.42 wp=0.84
-* SA holds not CH; CHX = NOR(SA, TS): low at once while TS
-XTSL MA SA SE SEBX VDD VSS cayds_clkgen_tgs
-XCX SA TS CHX VDD VSS cayds_nor2 wn=0.42 wp=1.68
-XCXF CHX SAF VDD VSS cayds_inv wn=0.42 wp=0.84
-XTSF SAF SA SEBX SE VDD VSS cayds_clkgen_tgs
+* -- CH: a master-slave toggle whose two latches open on phases never high
+*    together: the master on P2; the slave on SE (CLK high and P2D low),
+*    from P2D's fall to CLK's fall, so CH turns at P2D's fall, where int1
+*    holds and neither Cs1 nor C2a loads OTA1 (at P1's rise C2a's charge
+*    drew the chop into x1, design notes). At ff_cold SE rises 1.9 ns
+*    after P2 falls and falls 5.9 ns before P2 rises. Every enable comes
+*    from an inverter; the slave takes the master's inverter output, never
+*    its storage node; each keeper is as strong as the gate it holds.
+*    The toggle before, with CHX inside its slave's loop, flipped in one
+*    step before P2's rise at ff_cold (design notes).
+* master's data, not CH: M1's charge at P2's rise lands here, not on CHX
+XTD CHX TD VDD VSS cayds_inv wn=0.42 wp=0.84
+XTM TD M1 P2 P2B VDD VSS cayds_clkgen_tgs
+* storage 20 fF: a flip within a 0.15 ns step takes ~0.3 mA, 30 fC
+XCM1 M1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* M2 = CH taken in P2; X1 writes S1 (1.3 um of gate)
+XM2 M1 M2 VDD VSS cayds_inv wn=0.42 wp=0.84
+XM3 M2 M2F VDD VSS cayds_inv wn=0.42 wp=0.84
+XTMF M2F M1 P2B P2 VDD VSS cayds_clkgen_tgs
+* slave enable: its own CLK inverter, X1 into the NOR
+XTCB CLK TCB VDD VSS cayds_inv wn=0.42 wp=0.84
+* P2D's PMOS at the output: TCB's, on from CLK's rise, has the series
+* node at VDD before P2D falls; X2 into one X1 inverter
+XSEX P2D TCB SEX VDD VSS cayds_nor2 wn=0.84 wp=1.68
+* restored enables, X1 into two TG gates each
+XSEB SEX SEB VDD VSS cayds_inv wn=0.42 wp=0.84
+XSE SEB SE VDD VSS cayds_inv wn=0.42 wp=0.84
+* slave: S1 = CH taken; S3 = S1, 1 while TS (held there while closed)
+XSL M2 S1 SE SEB VDD VSS cayds_clkgen_tgs
+* storage 20 fF, as M1's
+XCS1 S1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* X1-sized NOR: S1 loads no more than its keeper drives
+XS2 S1 TS S2 VDD VSS cayds_nor2 wn=0.42 wp=0.84
+XS3 S2 S3 VDD VSS cayds_inv wn=0.42 wp=0.84
+XTSF S3 S1 SEB SE VDD VSS cayds_clkgen_tgs
+* CHX = not S1, low at once while TS; X2 into TD and the X2 buffer
+XCX S3 TS CHX VDD VSS cayds_nor2 wn=0.84 wp=1.68
 XTQ1 CHX CQ1 VDD VSS cayds_inv wn=0.84 wp=1.68
 XTQ2 CQ1 CQ2 VDD VSS cayds_inv wn=0.84 wp=1.68
 * X4 into both choppers' gates (~0.1 pF) and 50 fF wire: 0.41 ns at ss_cold
