@@ -27,8 +27,11 @@ STRAP_W, STRAP_LEN = 0.8, 1.2
 
 TRACK_W, TRACK_PITCH = 0.4, 0.7  # metal2 tracks along the rows
 # metal3 columns at the pair's axis, left to right, mirrored P for N; None: a free pitch between groups
-# (each chopper's sides adjacent; clocks between the inputs, one pitch off them; CM-loop nets kept out)
-CENTRE = ["A1P", "D1P", None, "GP", "INP", None, "CH", "TAIL", "CHB", None, "INN", "GN", None, "D1N", "A1N"]
+# (each chopper's sides adjacent; CM-loop nets kept out). The clocks outermost, clear of the inputs:
+# between them CH sat nearer INP and CHB nearer INN, and each chop edge kicked the summing nodes
+# apart by a charge that int1 turned into offset with the input common mode (review D8)
+CENTRE = ["CH", None, "A1P", "D1P", None, "GP", "INP", None, "TAIL", None, "INN", "GN", None, "D1N", "A1N",
+          None, "CHB"]
 TRUNK_W, TRUNK_PITCH = 0.5, 1.0  # metal3 columns between rows
 FEED_W = 0.6  # metal4 from a strap to its column
 XB0 = 3.0  # left edge of the device rows
@@ -338,6 +341,10 @@ def build(lib, labels=True, probes=None):
         wire(cell, "met4", 0.85, ys, col[net], ys, FEED_W)
         via_stack(cell, col[net], ys, "met3", "met4")
         ends[net].append(ys)
+    for i, net in enumerate(CENTRE):  # each differential column as long as its mirror (review D8)
+        twin = CENTRE[len(CENTRE) - 1 - i]
+        if net and twin:
+            ends[net] = ends[net] + [min(ends[twin]), max(ends[twin])]
     for net, ys in ends.items():
         rect(cell, "met3", col[net] - TRUNK_W / 2, min(ys) - 0.25, col[net] + TRUNK_W / 2, max(ys) + 0.25)
 
