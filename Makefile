@@ -2,7 +2,6 @@
 #   make run     every bench at tt, misses marked, the table printed
 #   make layout  the drawn core's GDS into build/gds
 #   make test    pytest of the measurement code, the whole sign-off, the pending list
-#   make modes   the modes' long rows, outside CI (signoff/modes.toml)
 #   make tables  remake the gm/ID and delay tables from the kit
 #   make spectra, linearity  the model's long records in doc/records
 #   make plots   the datasheet's plots in doc/
@@ -11,21 +10,20 @@
 PYTHON ?= python3
 CONFIG := signoff/cayds.toml
 CORE := signoff/int1_core.toml
-# the modes' long runs, outside CI (make modes)
-MODES := signoff/modes.toml
-MODE_BENCHES := dcmean_nochop dcmean_kick dcmean_swap overload
-# bench:minutes at tt on one core, longest first (the order make run starts
-# them in), rounded up from runs on this 8-core machine of 24 and 25
-# December 2026, several runs at once
-BENCHES_TT := dcmean:40 dcmean_nochop:40 dcmean_kick:40 overload:40 dcmean_swap:35 model:25 \
-  startup:13 clkgen_rst:8 clkgen:8 int1_offset:7 flow:7 int1_step:5 ota2_ac:3 int2_dac:2 \
-  dac:2 ota1_ac:1 int1_switch:1 switch_ron:1 bias:1 ota1_op:1 ota1_cm:1 ota2_step:1 comp:1 \
+# bench:minutes at tt on one core beside other runs, longest first (the
+# order make run starts them in), measured on this 8-core machine on 25
+# December 2026 and rounded up
+BENCHES_TT := dcmean:15 dcmean_modes:8 overload:8 model:7 flow:4 dcmean_kick:3 startup:3 \
+  int1_offset:2 int1_cm:2 int1_step:1 ota2_ac:1 int2_dac:1 dac:1 clkgen:1 clkgen_rst:1 \
+  ota1_ac:1 int1_switch:1 switch_ron:1 bias:1 ota1_op:1 ota1_cm:1 ota2_step:1 comp:1 \
   ota1_noise:1 decimator:1
+# make run's budget: 1.2 units, a unit being dcmean's own time in the run
+RUN_UNITS := 1.2
 RUN_JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 bench_name = $(firstword $(subst :, ,$(1)))
 bench_min = $(lastword $(subst :, ,$(1)))
 
-.PHONY: setup run layout png test pytest signoff modes pending tables clean \
+.PHONY: setup run layout png test pytest signoff pending tables clean \
   model_runs step_runs spectra linearity plots
 
 setup:
@@ -46,29 +44,48 @@ png: layout
 # Every bench at tt, nominal, side by side on the machine's cores (one
 # ngspice a core), the longest first, each bench's rows as it ends; a missed row is
 # printed as missed; only a bench whose simulation cannot run fails the target.
+# It ends with the benches run, those that could not run, the configuration's
+# benches left out, and its time in units of dcmean's (budget RUN_UNITS).
 run: layout
-	@mkdir -p build/run; rm -f build/run/*.failed
+	@mkdir -p build/run; rm -f build/run/*.failed build/run/*.ran build/run/*.sec
 	@for b in $(BENCHES_TT); do n=$${b%%:*}; m=$${b##*:}; \
 	  if [ -f benches/$$n.sp ]; then what=$$(head -n 1 benches/$$n.sp); \
 	  else what=$$(grep -A2 "^name = \"$$n\"" $(CONFIG) | sed -n 's/^command = //p'); fi; \
 	  echo "== $$n, about $$m min: $$what"; done
-	@echo "== on $(RUN_JOBS) cores, about $(call bench_min,$(firstword $(BENCHES_TT))) min in all"; echo
+	@echo "$(foreach b,$(BENCHES_TT),$(call bench_min,$(b)))" | awk -v j=$(RUN_JOBS) \
+	  '{ s = 0; for (i = 1; i <= NF; i++) s += $$i; m = s / j; if ($$1 > m) m = $$1; \
+	     printf "== on %d cores, about %d min in all\n\n", j, m + 0.999 }'
+	@date +%s > build/run/start
 	@$(MAKE) --no-print-directory -j $(RUN_JOBS) --output-sync=target \
 	  $(foreach b,$(BENCHES_TT),run-$(call bench_name,$(b)))
 	@echo; for b in $(BENCHES_TT); do n=$${b%%:*}; t=build/signoff/cayds.sim.$$n/spec/table.md; \
 	  if [ -f $$t ]; then echo "### $$n"; cat $$t; echo; fi; done; \
-	fail=$$(cd build/run && ls *.failed 2>/dev/null | sed 's/\.failed$$//' | tr '\n' ' '); \
-	if [ -n "$$fail" ]; then echo "benches that did not run: $$fail"; exit 1; fi
+	list() { (cd build/run && ls *.$$1 2>/dev/null | sed "s/\.$$1$$//" | tr '\n' ' '); }; \
+	ran=$$(list ran); fail=$$(list failed); \
+	out=$$(sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p}' $(CONFIG) | \
+	  while read n; do case " $(foreach b,$(BENCHES_TT),$(call bench_name,$(b))) " in \
+	  *" $$n "*) ;; *) printf '%s ' $$n;; esac; done); \
+	echo "benches run: $${ran:-none}"; echo "benches that could not run: $${fail:-none}"; \
+	echo "benches of $(CONFIG) that make run leaves out: $${out:-none}"; \
+	all=$$(( $$(date +%s) - $$(cat build/run/start) )); \
+	if [ -f build/run/dcmean.sec ] && [ -f build/run/dcmean.ran ]; then \
+	  awk -v a=$$all -v u=$$(cat build/run/dcmean.sec) -v b=$(RUN_UNITS) 'BEGIN { \
+	    printf "make run took %.1f min, %.2f units (dcmean %.1f min; budget %.1f units)%s\n", \
+	      a / 60, a / u, u / 60, b, (a / u > b ? ": over budget" : "") }'; \
+	else echo "make run took $$(( all / 60 )) min; dcmean did not run, so no units"; fi; \
+	if [ -n "$$fail" ]; then exit 1; fi
 
 # one bench of make run, on one core, nominal (--samples 0: the mismatch
 # rows are make test's); a bench whose every row has samples prints its figures
 run-%:
-	@signoff sim $(if $(filter $*,$(MODE_BENCHES)),$(MODES),$(CONFIG)) $* --corner tt -j 1 \
+	@s=$$(date +%s); signoff sim $(CONFIG) $* --corner tt -j 1 \
 	  --samples 0 --out build/signoff/cayds.sim.$* \
 	  > build/run/$*.log 2>&1; \
-	echo "== $* ended"; grep -E '^(row |$* tt: )' build/run/$*.log || true; \
+	sec=$$(( $$(date +%s) - s )); echo $$sec > build/run/$*.sec; \
+	echo "== $* ended after $$(( (sec + 30) / 60 )) min"; grep -E '^(row |$* tt: )' build/run/$*.log || true; \
 	if grep -q 'not measured' build/run/$*.log || ! grep -q '^$* tt: ' build/run/$*.log; then \
-	  echo "$* did not run: see build/run/$*.log"; touch build/run/$*.failed; fi
+	  echo "$* did not run: see build/run/$*.log"; touch build/run/$*.failed; \
+	else touch build/run/$*.ran; fi
 
 pytest: setup
 	$(PYTHON) -m pytest -q
@@ -78,10 +95,6 @@ pytest: setup
 signoff: layout
 	@status=0; signoff run $(CORE) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; exit $$status
-
-# the modes' long rows (signoff/modes.toml), outside CI: about 2 hours on 8 cores
-modes: layout
-	signoff run $(MODES)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -1,8 +1,9 @@
 * The modulator on its board, shared by the modulator benches: supply,
-* reference buffer, clock, reset (released at 0.75 cycle: RSTI falls at the
-* CLK rise of cycle 2), CHOP from the parameter chop, D into 20 fF. The
-* including deck sets chop and ncyc (cycles from reset) and drives vinps,
-* vinns (the multiplexer's sources) and sw. The run writes mod.dat.
+* reference buffer, clock, D into 20 fF. The including deck sets ncyc
+* (cycles from the start) and drives rsts (RST's driver; a release at 0.75
+* cycle lets RSTI fall at the CLK rise of cycle 2), chop, sw and vinps,
+* vinns (the multiplexer's sources). The run writes mod.dat, and ch.dat
+* from raw timepoints.
 .include cells/cayds_mod.spice
 .param tper={1/fclk}
 .param t0=10n
@@ -18,10 +19,7 @@ IBIAS vdd ibias {ibias}
 * clock and reset drivers
 VCLK clks 0 PULSE(0 {vdd} {t0} 1n 1n {tper/2-1n} {tper})
 RCLK clks clk 100
-VRST rsts 0 PWL(0 {vdd} {0.75*tper} {vdd} {0.75*tper+1n} 0)
 RRST rsts rst 100
-* static mode pin
-VCHOP chop 0 {chop*vdd}
 * sensor multiplexer output
 RINP vinps vinp 1k
 RINN vinns vinn 1k
@@ -42,7 +40,7 @@ VPTE pte 0 {tend}
 VPVDD pvdd 0 {vdd}
 .control
 set num_threads=1
-save v(ptb) v(pte) v(pvdd) v(clk) v(d) v(sw) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.xdac.enh) v(xmod.xdac.enl) v(xmod.p2d) v(xmod.rsti) v(xmod.ch) i(vdd) i(vrp) i(vrn) i(vcm) i(vinp)
+save v(ptb) v(pte) v(pvdd) v(clk) v(d) v(sw) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.xdac.enh) v(xmod.xdac.enl) v(xmod.p2d) v(xmod.p1d) v(xmod.rsti) v(xmod.ch) v(chop) i(vdd) i(vrp) i(vrn) i(vcm) i(vinp) v(vinps) v(vinns)
 run
 let tb = v(ptb)[0]
 let te = v(pte)[0]
@@ -77,7 +75,12 @@ let chv = v(xmod.ch)
 let swv = v(sw)
 let clkv = v(clk)
 let dv = v(d)
-linearize clkv dv x1 x2 enh enl p2d x1cm x2cm rsti chv swv
+let uv = v(vinps) - v(vinns)
+let p1d = v(xmod.p1d)
+let chopv = v(chop)
 set wr_vecnames
-wrdata mod.dat clkv dv x1 x2 enh enl p2d x1cm x2cm rsti chv swv
+* the toggle from its raw timepoints: linearize would drop a short pulse
+wrdata ch.dat chv p2d p1d rsti chopv
+linearize clkv dv x1 x2 enh enl p2d x1cm x2cm rsti chv swv uv
+wrdata mod.dat clkv dv x1 x2 enh enl p2d x1cm x2cm rsti chv swv uv
 .endc

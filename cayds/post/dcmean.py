@@ -7,6 +7,7 @@ import numpy as np
 
 from cayds.mean import windows, raw_mean, ideal_loop
 from cayds.post import env, run
+from cayds.chop import ch_wrong, releases
 from cayds.records import InputError, read_wrdata, sample_at, edges
 
 # The loop's capacitor ratio Cint1/Cs1 (40 units over 10, the CAYDS architecture, Loop)
@@ -14,31 +15,24 @@ CINT_OVER_CS = 4.0
 A1, A2, B2 = 0.25, 0.5, 0.5   # the loop's coefficients
 N = 100              # decisions a window
 WINDOWS = {"m05": -0.5, "p03": 0.3, "p05": 0.5}
-COLUMNS = ["clkv", "dv", "x1", "x2", "enh", "enl", "p2d", "x1cm", "x2cm", "rsti", "chv", "swv"]
+COLUMNS = ["clkv", "dv", "x1", "x2", "enh", "enl", "p2d", "x1cm", "x2cm", "rsti", "chv", "swv", "uv"]
+CH_COLUMNS = ["chv", "p2d", "p1d", "rsti", "chopv"]   # raw timepoints
 READ_BEFORE = 5e-9   # s: states read this long before a phase ends
+RESOLVE = 1e-3       # V: the comparator's specified resolution (row comp_resolve)
 
 
 def first_free_cycle(t, rsti, clk_falls, half: float, source: str) -> int:
-    """The first cycle whose decision is free: phase-1 ends before RSTI's last fall.
-
-    RSTI must have been high for the cycle before that fall and stay low after it.
-    """
-    falls = edges(t, rsti, half, rising=False)
-    if not falls.size:
-        raise InputError(f"{source}: RSTI never falls")
-    release = falls[-1]
-    held = rsti[(t > release - 1e-6) & (t < release - 5e-9)]
-    if not held.size or held.min() <= half or np.any(rsti[t > release + 5e-9] > half):
-        raise InputError(f"{source}: RSTI is not held high for a cycle before its release "
-                         f"and low after it")
-    return int(np.sum(clk_falls < release))
+    """The first cycle whose decision is free after the run's last reset:
+    phase-1 ends before RSTI's last release (cayds.chop.releases)."""
+    return int(np.sum(clk_falls < releases(t, rsti, half, source)[-1]))
 
 
 class Run(NamedTuple):
-    """A modulator run from its first free cycle: decisions d (0/1) and states
-    x1, x2 (V) at every phase-1 end, those ends' times, whether OTA1 was
-    chopped (CH toggling at most phase-1 ends of the run) and its slips (the
-    phase-1 ends, from the second, at which CH did not toggle)."""
+    """One part of a modulator run, from a reset's first free cycle: decisions
+    d (0/1) and states x1, x2 (V) at every phase-1 end of the run, those ends'
+    times, whether OTA1 was chopped (CHOP taken at the release) and ch_wrong,
+    the cycles of the whole run in which CH did not turn as it must
+    (cayds.chop.ch_wrong)."""
 
     rec: object
     first: int
@@ -47,30 +41,68 @@ class Run(NamedTuple):
     x1: np.ndarray
     x2: np.ndarray
     chopped: bool
-    slips: int
+    ch_wrong: int
+    cycles: int
 
 
-def read_run(folder: Path, cycles: int) -> Run:
-    """mod.dat of a modulator bench with `cycles` decisions from the first free
-    cycle, and one state more (R9)."""
+def read_parts(folder: Path, cycles: list[int] | None = None) -> list[Run]:
+    """mod.dat and ch.dat of a modulator bench whose run holds one part a reset:
+    cycles[k] decisions from the k-th release's first free cycle, and one
+    state more (R9), every state before the next reset; without cycles, each
+    part's every decision whose next state comes before the next reset."""
     vdd = float(env("SIGNOFF_VDD"))
-    rec = read_wrdata(folder / "mod.dat", COLUMNS, env("SIGNOFF_CORNER"))
-    t = rec["t"]
+    corner = env("SIGNOFF_CORNER")
+    rec = read_wrdata(folder / "mod.dat", COLUMNS, corner)
+    raw = read_wrdata(folder / "ch.dat", CH_COLUMNS, corner)
     half = vdd / 2
+    rt = raw["t"]
+    released = releases(rt, raw["rsti"], half, raw.source)
+    if cycles is not None and released.size != len(cycles):
+        raise InputError(f"{raw.source}: {released.size} resets released, the run has "
+                         f"{len(cycles)} parts")
+    wrong = ch_wrong(rt, raw["chv"], raw["p2d"], raw["p1d"], raw["rsti"], raw["chopv"], half,
+                     raw.source)
+    t = rec["t"]
     # phase 1 is CLK high: its end is the CLK fall; read just before it,
     # while int1 holds x1 and the latch holds D
     falls = edges(t, rec["clkv"], half, rising=False)
-    first = first_free_cycle(t, rec["rsti"], falls, half, rec.source)
-    need = first + cycles + 1
-    if falls.size < need:
-        raise InputError(f"{rec.source}: {falls.size} phase-1 ends, the windows need {need}")
-    ends = falls[:need] - READ_BEFORE
+    ends = falls - READ_BEFORE
     d = (sample_at(t, rec["dv"], ends) > half).astype(int)
-    ch = sample_at(t, rec["chv"], ends[first:]) > half
-    toggles = int(np.sum(ch[1:] != ch[:-1]))
-    chopped = toggles > (ch.size - 1) / 2
-    return Run(rec, first, ends, d, sample_at(t, rec["x1"], ends), sample_at(t, rec["x2"], ends),
-               chopped, ch.size - 1 - toggles if chopped else 0)
+    x1, x2 = sample_at(t, rec["x1"], ends), sample_at(t, rec["x2"], ends)
+    rises = edges(rt, raw["rsti"], half, rising=True)
+    runs = []
+    for k, release in enumerate(released):
+        first = int(np.sum(falls < release))
+        back = rises[rises > release]
+        free = int(np.sum((falls > release) & (falls < (back[0] if back.size else np.inf)))) - 1
+        n = free if cycles is None else cycles[k]
+        if n < 1 or free < n:
+            raise InputError(f"{rec.source}: part {k + 1} has {free + 1} free phase-1 ends, "
+                             f"its windows need {n + 1}")
+        chopped = bool(np.interp(release, rt, raw["chopv"]) > half)
+        runs.append(Run(rec, first, ends, d, x1, x2, chopped, wrong, n))
+    return runs
+
+
+def input_windows(run: Run, vref: float, half: float) -> list[tuple[int, int, float]]:
+    """A part's windows: (first cycle, decisions, u) for each stretch of its
+    decisions over which the input the modulator converts stays the same: u
+    is the multiplexer's differential input at each phase-1 end over Vref,
+    negated while SW is high (the benches move SW in phase 2)."""
+    t = run.rec["t"]
+    span = run.ends[run.first:run.first + run.cycles]
+    u = sample_at(t, run.rec["uv"], span) / vref
+    u = np.where(sample_at(t, run.rec["swv"], span) > half, -u, u)
+    cuts = np.flatnonzero(np.abs(np.diff(u)) > 1e-6) + 1
+    bounds = np.concatenate([[0], cuts, [u.size]])
+    return [(run.first + int(a), int(b - a), float(np.round(u[a], 6)))
+            for a, b in zip(bounds[:-1], bounds[1:])]
+
+
+def read_run(folder: Path, cycles: int) -> Run:
+    """A modulator bench of one part: `cycles` decisions from the first free
+    cycle, and one state more."""
+    return read_parts(folder, [cycles])[0]
 
 
 def x1_residual(x1v, v, u, chopped: bool) -> np.ndarray:
@@ -89,7 +121,7 @@ def main() -> int:
     half = float(env("SIGNOFF_VDD")) / 2
     vref = float(env("SIGNOFF_VREF"))
     vcm = float(env("SIGNOFF_VCM"))
-    rec, first, ends, d, x1, x2, chopped, slips = read_run(folder, 3 * N)
+    rec, first, ends, d, x1, x2, chopped, wrong, _ = read_run(folder, 3 * N)
     t = rec["t"]
     need = ends.size
     bounds = [(first + k * N, N) for k in range(3)]
@@ -127,7 +159,10 @@ def main() -> int:
     e2 = x2v[first + 1:first + 3 * N + 1] - x2v[span] - A2 * (x1v[span] - B2 * vs)
     # the first decision after reset is forced to -1 in the comparator, whatever x2 is
     free = slice(first + 1, first + 3 * N)
-    print(f"sign_miss = {int(np.sum(v[free] != np.where(x2v[free] > 0, 1, -1)))}")
+    # decisions on x2 inside the comparator's 1 mV resolution are free (as in startup)
+    clear = np.abs(x2[free]) >= RESOLVE
+    print(f"sign_miss = {int(np.sum((v[free] != np.where(x2v[free] > 0, 1, -1)) & clear))}")
+    print(f"near_zero = {int(np.sum(~clear))}")
     print(f"x1_step_err = {np.max(np.abs(e1)):.5f}")
     print(f"x2_step_err = {np.max(np.abs(e2)):.5f}")
     start = ends[first]
@@ -143,7 +178,7 @@ def main() -> int:
         print(f"{name[:2]}_cm_max_mv = {np.max(dev) * 1e3:.3f}")
     print(f"first_d = {d[first]}")
     print(f"chopped = {int(chopped)}")
-    print(f"ch_slips = {slips}")
+    print(f"ch_wrong = {wrong}")
     print(f"first_cycle = {first}")
     print(f"x1_max = {np.max(np.abs(x1[first:])):.4f}")
     print(f"x2_max = {np.max(np.abs(x2[first:])):.4f}")

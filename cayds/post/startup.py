@@ -4,11 +4,10 @@ from pathlib import Path
 import numpy as np
 
 from cayds.post import env, run
-from cayds.post.dcmean import first_free_cycle, READ_BEFORE
+from cayds.post.dcmean import first_free_cycle, READ_BEFORE, RESOLVE
 from cayds.records import InputError, read_wrdata, sample_at, edges
 
 CYCLES = 50           # decisions judged after the release
-RESOLVE = 1e-3        # V: the comparator's specified resolution (row comp_resolve)
 
 
 def main() -> int:

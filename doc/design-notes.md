@@ -499,6 +499,59 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   `signoff/pending` with this analysis; the whole deck at reltol 3e-4
   would about double its 40 to 70 minutes.
 
+- The chopper toggle turned twice in one cycle (review D2). Symptom: in
+  the clean-clone `dcmean` at ff_cold CH turned 3 ns into cycle 21 and again
+  506 ns later, just before P2's rise; mod_x1_step read 2.36e-3 against
+  1.5e-3 across that pair of cycles. A 26-cycle copy of `dcmean` at ff_cold
+  (the same input and board, extracted core, default reltol, 5 ns step)
+  reproduced it: 26 crossings of CH in 25 cycles. Cause: not the slave's
+  enable. The charge that the NAND's series node took at P1D's fall moved
+  SEBX by only 30 mV and SE stayed at 0 V; then, in one accepted 0.15 ns
+  step with every input steady, the closed slave's loop (SA, the NOR to
+  CHX, its keeper) jumped to its other state (SA 1.98 -> 0.38 V, CHX 0 ->
+  1.39 V). At reltol 1e-4 the same run turned once: a closed latch of
+  minimum, few-fF nodes that the step control let settle in its other
+  state. Fix: the master opens on P2 and takes its data from an inverter of
+  CHX; the slave opens on SE = NOR(P2D, an own CLK inverter), buffered by
+  two inverters (CLK high and P2D low: 1.9 ns after P2 falls to 5.9 ns
+  before it rises at ff_cold), with P2D's PMOS at the NOR's output so that
+  the series node is at VDD before P2D falls. The slave takes the master's
+  inverter output, never its storage node; each keeper is as large as the
+  gate it holds; CHX sits outside every loop; both storage nodes carry
+  20 fF of MIM, so a one-step flip would need about 0.3 mA (a reasoned
+  hardening: no tolerance tried made either design flip on demand). The
+  26-cycle copy at ff_cold and ss_cold, and 60 cycles at u = +0.15 at both,
+  then crossed exactly once in every cycle; `clkgen` holds every row at the
+  four corners (CH 0.51..1.39 ns after P2D's fall). The notes above that
+  call the slips numerical at the benches' tolerance describe the toggle
+  before this one.
+- `clkgen` at reltol 1e-4 and a 5 ns maximum step runs in about a quarter
+  of the time of the default reltol at a 0.2 ns step (27 against 99 s at
+  tt), and reads every time and edge within 0.02 ns of a 0.05 ns-step
+  reference; the 0.2 ns step had read the gated edges 0.09 ns slow.
+
+- int1 turned the input's common mode into offset (review D8). Symptom:
+  with the input common mode at 0.6 and 1.2 V, `int1_cm` read +2.25 and
+  -2.42 mV at tt (cm_move 4.7 mV; 5.5 mV at ff_cold), the schematics 6 uV.
+  Cause 1: after reset the summing nodes settle at 2 VCM - Vin_cm, so each
+  phase 2 moves (Vin_cm - VCM) times any top-plate parasitic that differs
+  between the sides; in `cayds_sc1` TOPP's metal2 track was twice TOPN's
+  and every Cs1 feeder sat on one side of its column: 47.7 against 42.6 fF
+  of wiring. Cause 2: in `cayds_ota1` the CH column sat nearer INP and
+  CHB's nearer INN (1.09 and 0.53 fF against 0.54 and 1.04), so every chop
+  edge pushed the summing nodes apart; evening those four couplings in the
+  netlist alone took the 332 uV left after the first fix to 34 uV. Fix: SC1
+  drawn as a mirror about its middle (Cs1's P columns left, N right; the N
+  switches the P ones flipped; TOPP and TOPN two halves of one track; every
+  P and N riser and feeder as long as its twin): TOPP 43.400, TOPN 43.392
+  fF. OTA1's clock columns outermost in the centre group, each
+  differential column as long as its twin. cm_move then 41, 43, 22 and
+  63 uV at tt, ss_cold, ss_hot and ff_cold. Its cost: the clock columns
+  beside A1P and A1N (CH 1.03 against CHB 0.29 fF, mirrored on the N side)
+  move the chopped offset at 0.9 V, no mismatch, from -36 to -218 uV at tt
+  (two other placements, with VSS shields, read +356 and -214 uV and a
+  larger cm_move).
+
 ## Overload recovery (stage 4)
 
 - `overload` recovered in 31 to 33 cycles at ff_cold against 30 (17 to 30
@@ -524,3 +577,79 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   at DC. Fix: nodesets on the clamp's midpoints and rshunt 1 TOhm a node:
   out_cm 0.894 V at every corner, gain and margin as before but the
   clamp's 1 deg.
+
+## Verification budget (stage 4b)
+
+- The corrected mean's numerical floor. One 24-cycle window at +0.3
+  (chopped, tt, the modulator with the extracted core) was run at the
+  modulator benches' default reltol and again at reltol 1e-4
+  (`signoff sim` of scratch copies of the board, 25 December 2026). The
+  decisions were the same; x1 at the phase-1 ends drifted apart by 0.75 uV a
+  cycle (18 uV after 26 cycles) with 1.2 uV rms about that trend, and the
+  corrected means differed by 2.4e-6..3.6e-6 for windows of 8 to 24
+  decisions. So a mean's floor is about 3.6e-6 plus 4 x 1.2 uV / (0.9 V N)
+  = 5.3e-6 / N an edge. Within the 100-cycle windows of `dcmean` at tt the
+  means of shorter windows scatter more than that, from the loop's
+  state-dependent errors: 8e-5 rms at N = 10, 5e-5 at 16 to 20, 2e-5 at 32
+  (the same run, each window's sub-windows). The benches' windows are sized
+  from the larger of the two (the header of `dcmean_modes` in
+  `signoff/cayds.toml`).
+- Device bypass moved the figures past their floor. With `.options
+  bypass=1` the same window ran in two thirds of the time, but x1 moved by
+  up to 1.3 mV and the corrected mean by 2.6e-4 against reltol 1e-4 (the
+  default moves it 3.6e-6): not kept in any bench.
+- A reset asserted in phase 2 connected both references. Symptom: the first
+  two-part `dcmean_kick` read both_on_max = 0.71 (the product of the DAC's
+  two enables, over VDD squared), against 0.003 in `dcmean`. Cause: RSTI
+  resets the comparator's latch at once, so D falls while P2D is high, and
+  for the delay of the DAC's inverter ENH and ENL are both partly on. In a
+  bench RST rose in phase 2; `dcmean` asserts it only at the start. Fix in
+  the benches: RST rises in phase 1 (after the part's last state), where P2D
+  is low. The DAC decodes D alone and is not gated by RSTI; an asynchronous
+  RST in phase 2 still overlaps the enables for about an inverter delay
+  (listed in `signoff/pending`).
+- `int1_offset` at the default reltol. Three parts (chopped straight,
+  chopped swapped, unchopped), 8 cycles each, read at reltol 3e-4 and at the
+  default (Gear, KLU, tt, extracted core, the old toggle): offset_chop -86.4
+  against -88.7 uV, offset_nochop -116.8 against -120.0 uV, offset_swap 32.7
+  against 34.0 uV, in 51 against 71 s side by side. Three of those
+  differences are at most a seventh of each row's half margin; the bench
+  runs at the default. A reset of 1.25 cycles between parts (RST high for
+  0.15 cycle) read within 0.3 uV of one of 3.25 cycles; the parts then start
+  on D = 0, 1, 1, 0 or 1, 0, 0, 1, both of mean zero.
+- A 20 ns maximum step in `int1_offset` saved nothing (68 against 71 s) and
+  is not kept.
+- `flow` failed under `make run` and `make -j 2 run-flow` with "No rule to
+  make target .../2_1_floorplan.sdc", and ran alone. Cause: `flow/run.sh`
+  passed the calling make's `-j` and job server down to the stock flow's
+  Makefile, whose `2_floorplan.sdc` depends on a file that only the
+  floorplan step makes and that has no rule of its own: it runs only
+  serially. Fix: `run.sh` clears the make variables before it calls the
+  flow; `make -j 2 run-flow` then read 789.05 ns, 0.2056 ns and 0
+  violations, as alone.
+- `ota1_op`'s step at tt, 85 C, 1.62 V ran over 20 minutes (770 MB) under
+  `signoff sim`, about 1188 timepoints in its first 10 ns, and 3.5 s with
+  ngspice's own defaults. Cause: the bench, not OTA1. Copies A (unity gain)
+  and E (held swing) stayed powered through the step, closed through 1 pH
+  wires and an ideal CMFB source; their currents chattered at about 1e-10 A
+  and held the step at 4 to 16 ps, only with `ngbehavior=hs` and only with
+  all three copies present. Fix: A and E on supplies of their own, switched
+  off before the step: 5.7 s there, every corner's figures as before; the
+  point keeps the row ota1_slew_tt_hot_lowv.
+- `clkgen_rst`'s sweep, a `compose` vector indexed in a `while` loop across
+  `reset` and `tran`, ended after 7 of 15 runs with no error (the post
+  script's run count caught it); not pinned down. Fix: `foreach` over
+  literal offsets. The sweep now covers -0.7..+0.3 ns in 100 ps steps and
+  +-1, +-1.5 ns (the aperture sits at -0.3..-0.1 ns at tt, ss_cold and
+  ff_cold), 15 runs of 3.8 us at a 10 ns step: 36 against 185 s at tt, the
+  same verdicts, release and margins within 0.07 ns.
+- `startup` at a 20 ns maximum step (the ramp, the release at 20 us and the
+  50 judged cycles fixed by the plan): 172 against 187 s at tt, every figure
+  within 6 uV; device bypass saved 17 % more but moved x1's common mode by
+  84 uV against a floor of about 6 uV, and is not kept.
+- `dcmean`'s sign check counted a decision on x2 = -6 uV. Symptom: with the
+  new toggle, `dcmean` at ss_cold read sign_miss = 1: D = 1 at cycle 293
+  with x2 = -6.0 uV (25 December 2026). Cause: the check, not the loop: the
+  comparator is specified to resolve 1 mV (row comp_resolve), and `startup`
+  already leaves decisions inside that out. Fix: `dcmean` counts sign
+  misses where |x2| >= 1 mV and prints the rest as near_zero.
