@@ -3,6 +3,8 @@ CAYDS dcmean: corrected bitstream mean at DC inputs, and supply power
 * from cycle 2, one cycle more for N + 1 states (R9); the board is
 * benches/mod_board.inc.
 .param ncyc=302
+* the specification's run at a 5 ns step, as measured (a unit of CI's budget)
+.param tmax=5n
 .include benches/mod_board.inc
 * u steps in phase 2 of cycles 101 and 201 (3/4 cycle)
 .param tw1={t0+101.75*tper}

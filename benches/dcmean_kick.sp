@@ -9,6 +9,8 @@ CAYDS dcmean_kick: the first window after reset, without and with x2 moved by 1 
 .param ukick=0.0088889
 .param r2={5+nk}
 .param ncyc={r2+nk}
+* 20 ns step: x1 within 8.7 uV of 5 ns, a mean within 1.3e-7, 0.78 of the time
+.param tmax=20n
 .include benches/mod_board.inc
 .param te1={t0+(3+nk+0.2)*tper}
 * the kick: sampled in phase 1 of the second part's first free cycle

@@ -10,6 +10,8 @@ CAYDS dcmean_modes: corrected means chopped, swapped and unchopped, one mismatch
 .param nu=32
 .param r2={5+4*nc}
 .param ncyc={r2+3*nu}
+* 20 ns step: x1 within 8.7 uV of 5 ns, a mean within 1.3e-7, 0.78 of the time
+.param tmax=20n
 .include benches/mod_board.inc
 * chopped windows' ends, the part's end (RST rises), the modes' move
 .param ta1={t0+(1+nc+0.75)*tper}

@@ -9,6 +9,8 @@ CAYDS int1_cm: int1's offset against the input's common mode
 .param te2={t0+28.75*tper}
 .param tstop={t0+42.5*tper+20n}
 .include benches/int1_board.inc
+* reltol 3e-4: at the default the 1.2 V part read 23 uV off at tt (design notes)
+.options reltol=3e-4
 * RST high from each part's end for 0.15 cycle: RSTI high for 1.25
 VRST rsts 0 PWL(0 {vdd} {0.75*tper} {vdd} {0.75*tper+1n} 0
 + {te1} 0 {te1+1n} {vdd} {te1+0.15*tper} {vdd} {te1+0.15*tper+1n} 0

@@ -1,9 +1,9 @@
 * The modulator on its board, shared by the modulator benches: supply,
 * reference buffer, clock, D into 20 fF. The including deck sets ncyc
-* (cycles from the start) and drives rsts (RST's driver; a release at 0.75
-* cycle lets RSTI fall at the CLK rise of cycle 2), chop, sw and vinps,
-* vinns (the multiplexer's sources). The run writes mod.dat, and ch.dat
-* from raw timepoints.
+* (cycles from the start) and tmax (the largest step), and drives rsts
+* (RST's driver; a release at 0.75 cycle lets RSTI fall at the CLK rise of
+* cycle 2), chop, sw and vinps, vinns (the multiplexer's sources). The
+* run writes mod.dat, and ch.dat from raw timepoints.
 .include cells/cayds_mod.spice
 .param tper={1/fclk}
 .param t0=10n
@@ -33,7 +33,7 @@ CD d 0 20f
 * default reltol: 1 mV of x1 moves a mean by 4.4e-5
 * KLU: x1 within 3e-5 V of Sparse's over 20 cycles, a quarter faster
 .options method=gear klu
-.tran 1n {tstop} 0 5n
+.tran 1n {tstop} 0 {tmax}
 * parameters for .control
 VPTB ptb 0 {tbeg}
 VPTE pte 0 {tend}

@@ -1,7 +1,7 @@
 CAYDS model latency: CLK fall to P2D rise of cayds_clkgen, chopping
 * benches/clkgen.sp's first 7.6 us (its stimuli and loads to there, the same
-* clk_to_p2d_ns: the worse of cycle 4, P1DS, and cycle 6, P1DX) in a quarter
-* of its time; RSTI falls at 3.5 us, CHOP = 1 taken in reset
+* clk_to_p2d_ns: the worse of cycle 4, P1DS, and cycle 6, P1DX; 12.077 ns
+* at tt, as the bench) in 10 s; RSTI falls at 3.5 us, CHOP = 1 taken in reset
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm}
 VCLK clk 0 PULSE(0 {vdd} 0.5u 1n 1n {0.5/fclk-1n} {1/fclk})
@@ -41,7 +41,10 @@ CWCB chb 0 50f
 .control
 set num_threads=1
 save vdd clk p2d
-tran 0.1n 7.6u
+* as benches/clkgen.sp: reltol 1e-4 at a 5 ns step, within 0.02 ns of a
+* 0.05 ns step
+option klu reltol=1e-4
+tran 0.1n 7.6u 0 5n
 let vh = 0.5*v(vdd)[0]
 meas tran tck_f when v(clk)=$&vh fall=5
 meas tran tp2d_r when v(p2d)=$&vh rise=1 from=4.5u

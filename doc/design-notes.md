@@ -618,7 +618,11 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   0.15 cycle) read within 0.3 uV of one of 3.25 cycles; the parts then start
   on D = 0, 1, 1, 0 or 1, 0, 0, 1, both of mean zero.
 - A 20 ns maximum step in `int1_offset` saved nothing (68 against 71 s) and
-  is not kept.
+  is not kept. In the modulator it does: the floor's window at a 20 ns step
+  read x1 within 8.7 uV and the corrected mean within 1.3e-7 of the 5 ns
+  step, the same decisions, in 94 against 120 s side by side; the project's
+  modulator benches (`dcmean_modes`, `dcmean_kick`, `overload`) run at
+  20 ns, `dcmean`, the specification's run and the budget's unit, at 5 ns.
 - `flow` failed under `make run` and `make -j 2 run-flow` with "No rule to
   make target .../2_1_floorplan.sdc", and ran alone. Cause: `flow/run.sh`
   passed the calling make's `-j` and job server down to the stock flow's
@@ -653,3 +657,8 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   comparator is specified to resolve 1 mV (row comp_resolve), and `startup`
   already leaves decisions inside that out. Fix: `dcmean` counts sign
   misses where |x2| >= 1 mV and prints the rest as near_zero.
+- `int1_cm` at the default reltol read 60 uV of move at tt against 33 uV at
+  reltol 3e-4: its 1.2 V part was 23 uV off (0.6 V 4 uV, 0.9 V 1 uV; ff_cold
+  58.7 uV at 3e-4). Three such floors exceed half the row's 90 uV, so
+  `int1_cm` runs at reltol 3e-4; `int1_offset`, all at 0.9 V, stays at the
+  default.
