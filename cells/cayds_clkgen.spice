@@ -144,8 +144,12 @@ XTM D M1 CKB CK VDD VSS cayds_clkgen_tgs
 XGM1 M1 S M2 VDD VSS cayds_nor2 wn=0.42 wp=1.68
 XGM2 M2 M2F VDD VSS cayds_inv wn=0.42 wp=0.84
 XTMF M2F M1 CK CKB VDD VSS cayds_clkgen_tgs
+* two X1 delays: at CLK's fall the master opens (CKB) an inverter before
+* the slave closes (CK); the new master must not reach the open slave
+XDM1 M2 M2A VDD VSS cayds_inv wn=0.42 wp=0.84
+XDM2 M2A M2D VDD VSS cayds_inv wn=0.42 wp=0.84
 * slave, transparent while CLK high; Q = 1 while S
-XTS M2 S1 CK CKB VDD VSS cayds_clkgen_tgs
+XTS M2D S1 CK CKB VDD VSS cayds_clkgen_tgs
 XGS1 S1 SB Q VDD VSS cayds_nand2 wn=0.84 wp=0.84
 XGS2 Q S1F VDD VSS cayds_inv wn=0.42 wp=0.84
 XTSF S1F S1 CKB CK VDD VSS cayds_clkgen_tgs

@@ -11,6 +11,11 @@ from pathlib import Path
 # cycles a run simulates (the decks' tstop), for the modulator and int1 benches
 CYCLES = {"dcmean": 303, "dcmean_modes": 166, "overload": 123, "dcmean_kick": 38,
           "int1_offset": 30.5, "int1_cm": 42.5, "startup": 71}
+# the CAYDS architecture's caps, units a run (Verification budget)
+CAPS = {"int1_offset": 0.05, "model": 0.25, "startup": 0.1, "clkgen": 0.1, "clkgen_rst": 0.1,
+        "overload": 0.35}
+FAULT_CAP = 0.1
+TOTAL_CAP = 12
 
 
 def span(folder: Path) -> float:
@@ -40,17 +45,18 @@ def main(root: str) -> int:
     faults = {p.name: span(p) for p in sorted((base / "faults").glob("*")) if p.is_dir()}
     print(f"unit: one dcmean corner, {unit / 60:.1f} min ({min(dcmean) / 60:.1f} to "
           f"{max(dcmean) / 60:.1f})\n")
-    print("| bench | cycles a run | corners | samples | runs | CPU, units |")
-    print("|---|---|---|---|---|---|")
+    print("| bench | cycles a run | corners | samples | runs | CPU, units | a run | cap a run |")
+    print("|---|---|---|---|---|---|---|---|")
     total = 0.0
     for name, e in sorted(rows.items(), key=lambda kv: -kv[1]["s"]):
         total += e["s"]
         print(f"| {name} | {CYCLES.get(name, '')} | {len(e['corners'])} | {e['samples']} | "
-              f"{e['runs']} | {e['s'] / unit:.2f} |")
+              f"{e['runs']} | {e['s'] / unit:.2f} | {e['s'] / e['runs'] / unit:.3f} | "
+              f"{CAPS.get(name, '')} |")
     for name, s in faults.items():
         total += s
-        print(f"| fault {name} | | | | | {s / unit:.2f} |")
-    print(f"| all | | | | | {total / unit:.2f} |")
+        print(f"| fault {name} | | | | 1 | {s / unit:.2f} | {s / unit:.3f} | {FAULT_CAP} |")
+    print(f"| all | | | | | {total / unit:.2f} | | {TOTAL_CAP} |")
     print(f"\nCPU {total / 60:.0f} core-minutes, {total / unit:.2f} units")
     return 0
 

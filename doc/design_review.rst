@@ -5,13 +5,15 @@ One row for each finding of the design review of the plan (R1 to R12), of
 the review of the plan for the corners, mismatch, drawn core and model (S1
 to S6), of the second review cases (2.1, 2.2), of the repairs asked for
 after the schematic modulator landed (L1 to L9), of what the model stage
-found (M1), of the review of the chopping and swap plan (C1 to C5) and of
-the repairs and faults of that stage (L10, L11, F1, CI1). The figures of
+found (M1), of the review of the chopping and swap plan (C1 to C5), of
+the repairs and faults of that stage (L10, L11, F1, CI1) and of the review
+of stage 4 as built and its verification budget (D1 to D8). The figures of
 rows R1 to M1 come from the sign-off run of 24 December 2026
 (``signoff run signoff/cayds.toml`` and ``signoff run
 signoff/int1_core.toml``, at commit 5ebb6b5, 02:18 to 02:41 UTC), before
 OTA1's choppers; those of rows C1 to CI1 from the clean-clone CI run of 25
-December 2026 (commit c73e0a3) and the ``signoff sim`` runs each row names.
+December 2026 (commit c73e0a3) and the ``signoff sim`` runs each row names;
+those of rows D1 to D8 from the clean-clone CI run of @CIRUN@.
 OTA1 and its switched-capacitor network are simulated from their
 extracted layouts; "worst" is the worst of tt, ss_cold, ss_hot and
 ff_cold. Severity: high (a specification row or the loop fails), medium (a
@@ -326,3 +328,62 @@ stated).
      - the modes' long rows in ``signoff/modes.toml``, outside CI, listed in
        ``signoff/pending`` with their figures; the clock faults on tt rows
      - the clean-clone CI run of 25 December 2026 (commit c73e0a3): 90.5 minutes (the modulator's spec check 80), all five faults caught; SIGNOFF FAIL on mod_x1_step alone, listed in the next commit, which was not run through CI again
+   * - D1
+     - the modes' evidence ran outside CI (a second configuration)
+     - high
+     - every mode's row back in ``signoff/cayds.toml``; ``signoff/modes.toml``
+       gone; project benches only as long as their figures' precision
+       needs; one run a mismatch sample (``dcmean_modes``)
+     - @D1@
+   * - D2
+     - the chopper toggle turned twice in one cycle at ff_cold
+     - high
+     - the closed slave flipped in one solver step (no enable moved); new
+       toggle: master on P2 from an inverter of CHX, slave on CLK high and
+       P2D low, restored enables, keepers as large as what they hold,
+       20 fF storage, CHX outside every loop (design notes)
+     - @D2@
+   * - D3
+     - the swap's row measured gain, not offset
+     - high
+     - ``int1_offset`` in three parts through resets: offset_swap =
+       (straight - swapped)/2 - u0, <= 27 uV 3 sigma; swap_half_diff kept
+       as a gain row
+     - @D3@
+   * - D4
+     - the first budget could not be met and in units alone could not fail
+     - medium
+     - a cost table from one clean-clone CI run, each bench's CPU in units
+       of that run's ``dcmean`` corner, minutes and a 2-core estimate
+       beside them (``python3 -m doc.cost``)
+     - @D4@
+   * - D5
+     - shortened windows could put rows on their numerical floor
+     - medium
+     - the floor measured (a window at reltol 1e-4 against the default:
+       3.6e-6 plus 5.3e-6 / N an edge) and the loop's own window scatter
+       (5e-5 at N = 16, 2e-5 at N = 32); windows sized from both, the
+       arithmetic in ``signoff/cayds.toml``
+     - @D5@
+   * - D6
+     - a dead swap would pass
+     - high
+     - ``int1_offset`` drives u0 = 2 mV and takes it out of every figure
+       (a dead swap reads -2000 uV, pytest); mean_swapped within 0.003 of
+       -0.3
+     - @D6@
+   * - D7
+     - a once-a-cycle sample of CH cannot show two turns a cycle
+     - medium
+     - ch_wrong from CH's raw vector (before any linearize): exactly one
+       crossing between P2D's fall and P1D's rise, none elsewhere, in every
+       modulator and int1 bench (``cayds/chop.py``, pytest)
+     - @D7@
+   * - D8
+     - the drawn core turned the input's common mode into offset (7.9 mV
+       per volt)
+     - high
+     - SC1 drawn as a mirror about its middle (TOPP 47.7 against TOPN 42.6
+       fF of wiring before, 43.400 against 43.392 after); OTA1's CH and CHB
+       columns moved so that each couples alike to INP and INN
+     - @D8@

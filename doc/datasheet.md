@@ -11,9 +11,10 @@ the headline figure is the dynamic range.
 |---|---|---|---|
 | dynamic range, 1 kHz band, OTA1 chopped | 91.3 dB at tt, 91.0 dB worst (ss_hot); unchopped 89.5 dB at tt, 89.0 dB worst | model | clean-clone CI run of 25 December 2026 (commit c73e0a3) |
 | SNDR at -6 dBFS, 1 kHz band, chopped | 89.8 dB worst (ss_hot); unchopped 88.0 dB worst | model | clean-clone CI run of 25 December 2026 (commit c73e0a3) |
-| int1's input-referred offset under mismatch, 3 sigma, unchopped | 3.07 mV (mean -202 uV, band -3268..+2865 uV) | transistors, extracted core, 30 samples, tt | `signoff sim signoff/modes.toml int1_offset --corner tt` of 25 December 2026, the design of commit c73e0a3 |
-| the same, chopped | 1.52 mV (mean -69 uV, band -1592..+1454 uV) | transistors, extracted core, 30 samples, tt | `signoff sim signoff/modes.toml int1_offset --corner tt` of 25 December 2026, the design of commit c73e0a3 |
-| the same, swapped and paired | paired readings at +0.3 within 1.0e-5 of full scale of each other over 3 samples (about 9 uV at int1's input) where the straight ones spread 1.1e-3; all 1.0e-4 high, the gain error | transistors, extracted core, 3 samples, tt | `signoff sim signoff/modes.toml dcmean_swap --corner tt` of 25 December 2026 |
+| DC offset, unchopped (CHOP = 0): int1's input-referred offset under mismatch, 3 sigma about the mean | @NOCHOP@ | transistors, extracted core, 30 samples, tt | @RUN@ |
+| DC offset, chopped (CHOP = 1) | @CHOP@ | transistors, extracted core, 30 samples, tt | @RUN@ |
+| DC offset, chopped and swapped (CHOP = 1, a straight and a swapped reading paired): (os_s - os_x)/2 | @SWAP@ | transistors, extracted core, 30 samples, tt | @RUN@ |
+| offset's move over input common modes 0.6 to 1.2 V, chopped | @CM@ | transistors, extracted core, nominal, every corner | @RUN@ |
 | supply power | 163.9 uW at 1.8 V, 27 C | transistors, extracted core | clean-clone CI run of 25 December 2026 (commit c73e0a3) |
 
 ## What it is
@@ -103,6 +104,7 @@ not by noise. Two modes remove it.
 | reference | 0.9 V differential about VCM = 0.9 V |
 | bias | 1 uA |
 | input | up to -5 dBFS for the peak SNDR; 0 dBFS overloads the loop (SNDR about 60 dB) |
+| input common mode | 0.6 to 1.2 V: int1's offset moves by @CM@ over it (row int1_cm_move, at most 90 uV, 1e-4 of full scale) |
 
 The sign-off corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors
 and capacitors high), ss_hot (1.62 V, 85 C, high), ff_cold (1.98 V, -40 C,
@@ -142,9 +144,9 @@ int1's offset in each mode is in the headline. OTA1's noise in its phase-2
 network, unchopped (`ota1_noise`): 23 Hz to 1 kHz integral 3.39e-11 to
 5.24e-11 V^2 (ss_hot the most), budget 1.5e-10. The project's other rows
 (block budgets, clock and its mode phases, comparator, DAC, start-up,
-common mode) are in `signoff/cayds.toml`; all are met in the same run but
-mod_ideal_p05 and mod_x1_step, listed misses (see Open). The modes' long
-rows are in `signoff/modes.toml`, outside CI (see Open).
+common mode, the modes' rows under mismatch, overload) are in
+`signoff/cayds.toml`, all in CI; all are met in the same run but
+mod_ideal_p05, a listed miss (see Open).
 
 ## Curves
 
@@ -255,26 +257,20 @@ and routes it at the 1 MHz clock with a 5 % derate at the slow (ss, 100 C,
   (mod_x1_step, mod_x2_step); a decision taken with x2 within such a residual
   of zero moves the loop onto a neighbouring orbit with the same mean. The
   row compares orbits, not accuracy.
-- mod_x1_step stays a listed miss at ff_cold: x1's chopped residual, fitted
-  over pairs of cycles, reads 2.36e-3 Vref against 1.5e-3 at the one pair
-  across which CH did not toggle in `dcmean` (0.38e-3 to 0.79e-3 at the
-  other corners). The missed toggle is numerical, at the modulator benches'
-  default tolerance; `clkgen` and `int1_offset`, at tighter ones, miss none.
-- swap_half_diff misses review C1's 1e-4 by 1e-5 (0.300096..0.300106, 3 samples): half
-  the straight-less-swapped difference is u times the modulator's gain,
-  which the swap does not cancel (about 1 + 3e-4 at tt with P2's small
-  top-plate switches). The two-point gain trim, later work, removes it.
-- The modes' long rows run outside CI (`signoff/modes.toml`, `make
-  modes`): on this machine one modulator run takes 40 to 70 minutes and CI
-  has two hours. They have not been run as one `signoff run`; their
-  figures come from `signoff sim` runs of single benches, each named where
-  it is quoted. overload was last run with the clamp before P1's top-plate
-  switch went back to its old size (21 cycles at ff_cold, 19 tt, 17
-  ss_cold, 16 ss_hot; design notes).
-- What chopping leaves: a systematic offset of the drawn core, -30 to -104
-  uV chopped against -74 to -96 unchopped without mismatch (`int1_offset`
-  in the model's runs), and a random part, the top-plate switches' charge
-  (offset_chop above).
+- An RST asserted while P2D is high turns both reference switches partly on
+  for about an inverter's delay: the comparator's latch reset moves D under
+  P2D and the DAC decodes D alone (both_on_max 0.71 in a bench that did so;
+  design notes). Listed as dac_reset_gate; the benches assert RST in phase 1.
+- offset_nochop, a stretch row, reads @NOCHOP3S@ 3 sigma against OTA1's own
+  4.5 mV budget (the mirrored core; 3.07 mV on the core before it, with 16
+  cycles a part); not investigated further in this stage.
+- The cost table's caps that the run misses, if any, are in the README
+  beside it.
+- What chopping leaves: a systematic offset of the drawn core, about
+  -218 uV chopped at tt without mismatch (the chopper's clock columns beside
+  A1P and A1N since the core was mirrored; +9 uV unchopped), and a random
+  part, the top-plate switches' charge (the headline). The swap removes
+  both: (os_s - os_x)/2 in the headline.
 - The input chopper loads each summing node with about 90 fF against the
   review's 30 fF budget; settling holds (int1_settle) with the switches as
   drawn.

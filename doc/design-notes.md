@@ -662,3 +662,18 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot_lowv`, 24 December 2026, OTA1 as mended.
   58.7 uV at 3e-4). Three such floors exceed half the row's 90 uV, so
   `int1_cm` runs at reltol 3e-4; `int1_offset`, all at 0.9 V, stays at the
   default.
+- RSTI fell at a CLK fall at ff_cold. Symptom: the clean-clone CI run of
+  commit fafbe8b read clk_rst_sweep 7 of 15 at ff_cold: for every RST
+  release before the first stage's aperture, RSTI fell 500 ns after a CLK
+  rise, at its fall (tt, ss_cold and ss_hot clean). Cause: at CLK's fall
+  the flip-flops' master opens on FCB an inverter before the slave closes
+  on FCK, and in that overlap the second stage's new master value passed
+  through its still-open slave (M1 1.98 -> 0.29 V and S1 up while FCK was
+  still at 1.99 V). It showed with the new toggle at the bench's 10 ns step,
+  at 2 ns, and at reltol 1e-4 with either; at a 0.1 ns step and reltol 1e-4
+  it did not (0 of 15, ten minutes a corner): a race the real skew leaves
+  narrow and the step control widens. Fix: two X1 inverters between each
+  flip-flop's master and slave, so that a new master value reaches the
+  slave at least two gate delays after the master opens: clk_rst_sweep 0 at
+  every corner (release within 0.51..1.15 ns of the CLK rise), and every
+  `clkgen` row as before (`signoff sim` of both, 25 December 2026).
