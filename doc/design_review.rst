@@ -13,7 +13,7 @@ rows R1 to M1 come from the sign-off run of 24 December 2026
 signoff/int1_core.toml``, at commit 5ebb6b5, 02:18 to 02:41 UTC), before
 OTA1's choppers; those of rows C1 to CI1 from the clean-clone CI run of 25
 December 2026 (commit c73e0a3) and the ``signoff sim`` runs each row names;
-those of rows D1 to D8 from the clean-clone CI run of @CIRUN@.
+those of rows D1 to D8 from the clean-clone CI run of 25 December 2026 (commit 1f42270) and the ``signoff sim`` runs the design notes name.
 OTA1 and its switched-capacitor network are simulated from their
 extracted layouts; "worst" is the worst of tt, ss_cold, ss_hot and
 ff_cold. Severity: high (a specification row or the loop fails), medium (a
@@ -269,31 +269,34 @@ stated).
      - chopped budget 2 mV 3 sigma: P2's top-plate switches on a quarter
        of their area (n 12/0.15, p 12/0.5); the input swap (crossed input
        switches on P1DX, SW from the logic) for what is left
-     - ``int1_offset`` (signoff/modes.toml) offset_chop 1.52 mV (mean -69 uV, band -1592..+1454 uV), offset_nochop
-       3.07 mV (mean -202 uV, band -3268..+2865 uV) (``signoff sim signoff/modes.toml int1_offset --corner tt`` of 25 December 2026, the design of commit c73e0a3); ``dcmean_swap`` swap_half_diff 0.300096..0.300106
-       (``signoff sim signoff/modes.toml dcmean_swap --corner tt`` of 25 December 2026), a listed miss by 1e-5: the modulator's gain error,
-       which the trim (later work) removes
+     - ``int1_offset`` offset_chop 1.50 mV (mean -70 uV, band -1572..+1431
+       uV), offset_swap 8.6 uV, offset_nochop 5.45 mV (a stretch row), 30
+       samples; ``dcmean_modes`` swap_half_diff 0.29994..0.30009, 3 samples
+       (the clean-clone CI run of 25 December 2026, commit 1f42270)
    * - C2
      - overload recovery within 10 cycles is out of reach for clipped
        integrators without an overload reset
      - medium
      - bound 30 cycles; a clamp across OTA2's outputs (two PMOS diodes each
        way) holds x2 near 1.7..1.9 Vref, so the loop comes back in time
-     - ``overload`` (signoff/modes.toml) recover_cycles 16 (ss_hot) to 21 (ff_cold) with the clamp (``signoff sim`` of ``overload``, 24 December 2026, before P1's top-plate switch went back to its old size; not run since);
-       mean of the last 80 cycles not recorded in that run
+     - ``overload`` recover_cycles 16 (ss_hot) to 21 (ff_cold), the last
+       40 cycles' mean 0.49984..0.50006 (the clean-clone CI run of 25
+       December 2026, commit 1f42270)
    * - C3
      - the trim rows sat on their own measurement floors
      - medium
-     - the trim's rows from ``dcmean_nochop`` (<= 2e-4) and from 32 model
+     - the trim's rows from the unchopped windows of ``dcmean_modes`` (<= 2e-4) and from 32 model
        words a point (<= 1e-5)
-     - later work (gain_trim in ``signoff/pending``); ``dcmean_nochop``'s
-       windows are in signoff/modes.toml
+     - later work (gain_trim in ``signoff/pending``); the unchopped windows
+       of ``dcmean_modes`` are 32 decisions, sized for the trim row (its
+       header in ``signoff/cayds.toml``)
    * - C4
      - the benches' x1 arithmetic ignored the chop
      - high
      - chopped, the residual over pairs of cycles; ``int1_offset`` with D
        as 0, 1, 1, 0 and offset = drift / (a1 16)
-     - ``dcmean`` mod_x1_step chopped, 3.8e-4..7.9e-4 Vref at tt, ss_cold and ss_hot, 2.36e-3 at ff_cold across a numerical CH slip (listed in ``signoff/pending``), clean-clone CI run of 25 December 2026 (commit c73e0a3);
+     - ``dcmean`` mod_x1_step chopped, 4.6e-4..8.4e-4 Vref at every corner
+       (the clean-clone CI run of 25 December 2026, commit 1f42270);
        ``int1_offset`` chop_toggles 0 (nominal, tt)
    * - C5
      - the dynamic-range row could not fail
@@ -325,8 +328,8 @@ stated).
      - CI could not finish within its two hours on this session's machine
        (about 1,150 core-minutes of benches)
      - high
-     - the modes' long rows in ``signoff/modes.toml``, outside CI, listed in
-       ``signoff/pending`` with their figures; the clock faults on tt rows
+     - then: the modes' long rows in a second configuration outside CI;
+       now every row is back in CI (D1)
      - the clean-clone CI run of 25 December 2026 (commit c73e0a3): 90.5 minutes (the modulator's spec check 80), all five faults caught; SIGNOFF FAIL on mod_x1_step alone, listed in the next commit, which was not run through CI again
    * - D1
      - the modes' evidence ran outside CI (a second configuration)
@@ -334,7 +337,7 @@ stated).
      - every mode's row back in ``signoff/cayds.toml``; ``signoff/modes.toml``
        gone; project benches only as long as their figures' precision
        needs; one run a mismatch sample (``dcmean_modes``)
-     - @D1@
+     - ``signoff/cayds.toml`` holds every row; the clean-clone CI run of 25 December 2026 (commit 1f42270): SIGNOFF OPEN for the modulator with mod_ideal_p05 alone, 35.4 minutes, 12.61 units of CPU (README cost table; the caps it misses are listed as ci_budget)
    * - D2
      - the chopper toggle turned twice in one cycle at ff_cold
      - high
@@ -342,21 +345,21 @@ stated).
        toggle: master on P2 from an inverter of CHX, slave on CLK high and
        P2D low, restored enables, keepers as large as what they hold,
        20 fF storage, CHX outside every loop (design notes)
-     - @D2@
+     - ``dcmean`` mod_ch_wrong 0 and mod_x1_step 4.6e-4..8.4e-4 Vref at every corner (the clean-clone CI run of 25 December 2026 (commit 1f42270); 2.36e-3 at ff_cold before); a 26-cycle copy at ff_cold read 26 crossings in 25 cycles with the old toggle and 25 with the new; ``clkgen`` every row at every corner
    * - D3
      - the swap's row measured gain, not offset
      - high
      - ``int1_offset`` in three parts through resets: offset_swap =
        (straight - swapped)/2 - u0, <= 27 uV 3 sigma; swap_half_diff kept
        as a gain row
-     - @D3@
+     - ``int1_offset`` offset_swap 8.6 uV 3 sigma (band -11.6..+5.6 uV, 30 samples; the clean-clone CI run of 25 December 2026 (commit 1f42270)); swap_half_diff 0.29994..0.30009 (``dcmean_modes``, 3 samples), met
    * - D4
      - the first budget could not be met and in units alone could not fail
      - medium
      - a cost table from one clean-clone CI run, each bench's CPU in units
        of that run's ``dcmean`` corner, minutes and a 2-core estimate
        beside them (``python3 -m doc.cost``)
-     - @D4@
+     - README cost table from the clean-clone CI run of 25 December 2026 (commit 1f42270): unit 20.4 minutes; CPU 12.61 units (cap 12), wall 1.66 (cap 1.5); model 0.21 a corner, int1_offset 0.055 a sample, overload 0.363, startup 0.196; 2 cores about 128 minutes
    * - D5
      - shortened windows could put rows on their numerical floor
      - medium
@@ -364,21 +367,21 @@ stated).
        3.6e-6 plus 5.3e-6 / N an edge) and the loop's own window scatter
        (5e-5 at N = 16, 2e-5 at N = 32); windows sized from both, the
        arithmetic in ``signoff/cayds.toml``
-     - @D5@
+     - the floor and scatter in the design notes (Verification budget); windows 16 chopped, 32 unchopped, 16 a kick part, 8 an int1_offset part; bypass rejected (a mean moved 2.6e-4), a 20 ns step kept (1.3e-7)
    * - D6
      - a dead swap would pass
      - high
      - ``int1_offset`` drives u0 = 2 mV and takes it out of every figure
        (a dead swap reads -2000 uV, pytest); mean_swapped within 0.003 of
        -0.3
-     - @D6@
+     - pytest ``test_int1_offset_takes_u0_out_and_reads_a_dead_swap`` (a dead swap reads -2000 uV); ``dcmean_modes`` mean_swapped -0.30008..-0.29961 (the clean-clone CI run of 25 December 2026 (commit 1f42270))
    * - D7
      - a once-a-cycle sample of CH cannot show two turns a cycle
      - medium
      - ch_wrong from CH's raw vector (before any linearize): exactly one
        crossing between P2D's fall and P1D's rise, none elsewhere, in every
        modulator and int1 bench (``cayds/chop.py``, pytest)
-     - @D7@
+     - pytest ``test_ch_wrong_counts_a_missed_and_a_double_turn``; ch_wrong 0 in every run of the clean-clone CI run of 25 December 2026 (commit 1f42270) (dcmean and overload at every corner, dcmean_modes' 3 and int1_offset's 30 samples, int1_cm, dcmean_kick)
    * - D8
      - the drawn core turned the input's common mode into offset (7.9 mV
        per volt)
@@ -386,4 +389,4 @@ stated).
      - SC1 drawn as a mirror about its middle (TOPP 47.7 against TOPN 42.6
        fF of wiring before, 43.400 against 43.392 after); OTA1's CH and CHB
        columns moved so that each couples alike to INP and INN
-     - @D8@
+     - ``int1_cm`` (row int1_cm_move <= 90 uV) 31.5 (tt), 41.3 (ss_cold), 16.7 (ss_hot), 56.6 uV (ff_cold), 4.1..5.5 mV before the mirroring (the clean-clone CI run of 25 December 2026 (commit 1f42270)); ``int1_core`` SIGNOFF PASS

@@ -35,6 +35,7 @@ missing, empty, garbled, non-finite, ragged or of unequal corners raises
 | mean | `ideal_loop(u, n, a1, a2, b2, x1_0, x2_0)` | the architecture's difference equations |
 | settle | `settle_time(t, y, t0, final, tol)`, `final_value(t, y, t_end, span)` | last exit from the band |
 | spectrum | `hann_spectrum(x)`, `sndr(...)`, `sfdr(...)` | power-normalised one-sided spectrum |
+| chop | `releases(t, rsti, half, source)`, `ch_wrong(t, ch, p2d, p1d, rsti, chop, half, source)` | the inner reset's releases; the cycles in which CH's raw vector does not cross exactly once between P2D's fall and P1D's rise, or crosses elsewhere (review D7) |
 
 ## Failures met while writing it
 

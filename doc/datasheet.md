@@ -9,13 +9,13 @@ the headline figure is the dynamic range.
 
 | headline | figure | view | run |
 |---|---|---|---|
-| dynamic range, 1 kHz band, OTA1 chopped | 91.3 dB at tt, 91.0 dB worst (ss_hot); unchopped 89.5 dB at tt, 89.0 dB worst | model | clean-clone CI run of 25 December 2026 (commit c73e0a3) |
-| SNDR at -6 dBFS, 1 kHz band, chopped | 89.8 dB worst (ss_hot); unchopped 88.0 dB worst | model | clean-clone CI run of 25 December 2026 (commit c73e0a3) |
-| DC offset, unchopped (CHOP = 0): int1's input-referred offset under mismatch, 3 sigma about the mean | @NOCHOP@ | transistors, extracted core, 30 samples, tt | @RUN@ |
-| DC offset, chopped (CHOP = 1) | @CHOP@ | transistors, extracted core, 30 samples, tt | @RUN@ |
-| DC offset, chopped and swapped (CHOP = 1, a straight and a swapped reading paired): (os_s - os_x)/2 | @SWAP@ | transistors, extracted core, 30 samples, tt | @RUN@ |
-| offset's move over input common modes 0.6 to 1.2 V, chopped | @CM@ | transistors, extracted core, nominal, every corner | @RUN@ |
-| supply power | 163.9 uW at 1.8 V, 27 C | transistors, extracted core | clean-clone CI run of 25 December 2026 (commit c73e0a3) |
+| dynamic range, 1 kHz band, OTA1 chopped | 91.3 dB at tt, 91.0 dB worst (ss_hot); unchopped 89.4 dB at tt, 89.1 dB worst | model | clean-clone CI run of 25 December 2026 (commit 1f42270) |
+| SNDR at -6 dBFS, 1 kHz band, chopped | 89.8 dB worst (ss_hot); unchopped 88.0 dB worst | model | clean-clone CI run of 25 December 2026 (commit 1f42270) |
+| DC offset, unchopped (CHOP = 0): int1's input-referred offset under mismatch, 3 sigma about the mean | 5.45 mV (mean +279 uV, band -5176..+5733 uV) | transistors, extracted core, 30 samples, tt | clean-clone CI run of 25 December 2026 (commit 1f42270) |
+| DC offset, chopped (CHOP = 1) | 1.50 mV (mean -70 uV, band -1572..+1431 uV) | transistors, extracted core, 30 samples, tt | clean-clone CI run of 25 December 2026 (commit 1f42270) |
+| DC offset, chopped and swapped (CHOP = 1, a straight and a swapped reading paired): (os_s - os_x)/2 | 8.6 uV, 1e-5 of full scale (mean -3.0 uV, band -11.6..+5.6 uV); swapped alone the modulator converts -u (mean_swapped -0.30008..-0.29961 at +0.3, 3 samples) | transistors, extracted core, 30 samples, tt | clean-clone CI run of 25 December 2026 (commit 1f42270) |
+| offset's move over input common modes 0.6 to 1.2 V, chopped | at most 56.6 uV (ff_cold; 31.5 tt, 41.3 ss_cold, 16.7 ss_hot) | transistors, extracted core, nominal, every corner | clean-clone CI run of 25 December 2026 (commit 1f42270) |
+| supply power | 164.0 uW at 1.8 V, 27 C | transistors, extracted core | clean-clone CI run of 25 December 2026 (commit 1f42270) |
 
 ## What it is
 
@@ -104,7 +104,7 @@ not by noise. Two modes remove it.
 | reference | 0.9 V differential about VCM = 0.9 V |
 | bias | 1 uA |
 | input | up to -5 dBFS for the peak SNDR; 0 dBFS overloads the loop (SNDR about 60 dB) |
-| input common mode | 0.6 to 1.2 V: int1's offset moves by @CM@ over it (row int1_cm_move, at most 90 uV, 1e-4 of full scale) |
+| input common mode | 0.6 to 1.2 V: int1's offset moves by at most 56.6 uV (ff_cold; 31.5 tt, 41.3 ss_cold, 16.7 ss_hot) over it (row int1_cm_move, at most 90 uV, 1e-4 of full scale) |
 
 The sign-off corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors
 and capacitors high), ss_hot (1.62 V, 85 C, high), ff_cold (1.98 V, -40 C,
@@ -116,30 +116,37 @@ Every row of the specification. "extracted": OTA1 and its switched-capacitor
 network from their extracted layouts (Magic, capacitance only), the other
 blocks schematics; "model": the error-and-noise model (`model/`), whose
 parameters come from block simulations at the same corner (below); "worst"
-is the worst of the four corners; every modulator figure with OTA1 chopped. The run: the clean-clone CI run of 25 December 2026 (commit c73e0a3), `.ci/run` from a clean clone on this 8-core machine.
+is the worst of the four corners; every modulator figure with OTA1 chopped. The run: the clean-clone CI run of 25 December 2026 (commit 1f42270), `.ci/run` from a clean clone on this 8-core machine.
 
 | row | limit | figure | view | corner |
 |---|---|---|---|---|
-| mean_m05_typ, mean_p03_typ, mean_p05_typ | input +- 0.01 | -0.50018, 0.30004, 0.50012 (dcmean) | transistors, extracted core | tt |
-| mean_m05, mean_p03, mean_p05 | input +- 0.02 | worst -0.50043 (ff_cold), 0.29988 (ss_cold), 0.50017 (ff_cold) | transistors, extracted core | all four |
+| mean_m05_typ, mean_p03_typ, mean_p05_typ | input +- 0.01 | -0.50048, 0.29987, 0.49996 (dcmean) | transistors, extracted core | tt |
+| mean_m05, mean_p03, mean_p05 | input +- 0.02 | worst -0.50062 (ff_cold), 0.29978 (ss_cold), 0.49980 (ss_cold) | transistors, extracted core | all four |
 | ota1_gain | >= 66 dB | worst 76.51 dB (ss_hot), either chopper state; 73.8 dB at ff, 85 C, 1.62 V (row ota1_a0_ff_hot) | extracted | all four |
-| ota1_pm | >= 55 deg | worst 65.0 deg (ff_cold, phase 1, the worse chopper state) | extracted, in its network, loop closed (Tian) | all four |
-| int1_settle | <= 350 ns | worst 227.1 ns (ss_cold); 65.5 to 227.1 ns | extracted | all four |
+| ota1_pm | >= 55 deg | worst 64.9 deg (ff_cold, the worse chopper state) | extracted, in its network, loop closed (Tian) | all four |
+| int1_settle | <= 350 ns | worst 228.8 ns (ss_cold); 62.1 to 228.8 ns | extracted | all four |
 | ota2_pm | >= 45 deg | worst 78.3 deg (ff_cold) | schematic | all four |
-| sndr | >= 74 dB | worst 89.8 dB (ss_hot); 90.2 tt, 91.2 ss_cold, 90.7 ff_cold | model | all four |
-| power | <= 400 uW | 163.9 uW | transistors, extracted core | tt |
-| sndr_stretch | >= 82 dB | worst 89.8 dB (ss_hot) | model | all four |
-| sfdr_stretch | >= 90 dB | worst 100.9 dB (ss_hot); 101.4 tt, 102.3 ss_cold, 101.8 ff_cold | model | all four |
-| model_mean_m05, model_mean_p03, model_mean_p05 | input +- 0.01 | -0.50004, 0.29990, 0.49986 | model | tt |
-| goal model_agreement | <= 0.005 | 0.00026 (at +0.5: 0.49986 against 0.50012) | model against transistors | tt |
-| decimator_exact | 0 | 0 of 294 words differ | RTL (Icarus) against the Python twin | none bears on it |
+| sndr | >= 74 dB | worst 89.84 dB (ss_hot); 90.21 tt, 91.20 ss_cold, 90.77 ff_cold | model | all four |
+| power | <= 400 uW | 164.0 uW | transistors, extracted core | tt |
+| sndr_stretch | >= 82 dB | worst 89.84 dB (ss_hot) | model | all four |
+| sfdr_stretch | >= 90 dB | worst 101.0 dB (ss_hot); 101.4 tt, 102.3 ss_cold, 101.9 ff_cold | model | all four |
+| model_mean_m05, model_mean_p03, model_mean_p05 | input +- 0.01 | -0.50022, 0.29971, 0.49968 | model | tt |
+| goal model_agreement | <= 0.005 | 0.00028 (at +0.5: 0.49968 against 0.49996) | model against transistors | tt |
+| decimator_exact | 0 | 0 words differ | RTL (Icarus) against the Python twin | none bears on it |
 | decimator_reset | 0 | 0 unknown output bits after reset | RTL (Icarus) | none bears on it |
 | flow_setup_slack | >= 0 ns | 789.05 ns (the slow corner) | routed, sky130hd, 5 % derate | slow and fast Liberty |
 | flow_hold_slack | >= 0 ns | 0.206 ns (the fast corner) | routed, sky130hd, 5 % derate | slow and fast Liberty |
 | flow_violations | 0 | 0 (routing DRC, antenna, placement, KLayout DRC) | routed, sky130hd | |
 
 Offsets under mismatch (30 fixed-seed samples at tt, 3 sigma about the
-mean, the same CI run): OTA1 4.08 mV, OTA2 14.45 mV, comparator 13.93 mV.
+mean, the same CI run): OTA1 3.92 mV, OTA2 13.90 mV, comparator 13.66 mV. The modes under
+mismatch (`dcmean_modes`, 3 samples, one run a sample through a reset):
+chopped means within 5.5e-4 of -0.5, +0.3 and +0.5 (rows within 0.003),
+unchopped within 7.3e-3 (rows within 0.01), swapped -0.30008..-0.29961.
+Overload (`overload`, every corner): back inside the loop's bounds 16
+(ss_hot) to 21 cycles (ff_cold) after 40 cycles at +1.25 (row 30), the
+last 40 cycles' mean 0.49984..0.50006. CH turns exactly once a cycle, at
+P2D's fall, in every modulator and int1 run (ch_wrong 0).
 int1's offset in each mode is in the headline. OTA1's noise in its phase-2
 network, unchopped (`ota1_noise`): 23 Hz to 1 kHz integral 3.39e-11 to
 5.24e-11 V^2 (ss_hot the most), budget 1.5e-10. The project's other rows
@@ -187,7 +194,10 @@ in more of OTA1's flicker noise; from 23 Hz, as at 2^17, the SNDR is
 
 Fitted in the clean-clone CI run of 25 December 2026 (commit c73e0a3, the
 bench `model` at each corner), each from the bench named (the model runs
-its own copy of each bench at the corner; benches share no results).
+its own copy of each bench at the corner; benches share no results); the
+int1 offset row from the CI run of commit 1f42270, on the mirrored core.
+The other rows were not remade from that run: OTA1's gain reads as here
+there; the rest were not compared.
 
 | parameter | unit | tt | ss_cold | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|
@@ -211,15 +221,15 @@ its own copy of each bench at the corner; benches share no results).
 | OTA1 flicker at 100 Hz x 100 Hz, slope | V^2, - | 1.23e-11, 1.187 | 9.17e-12, 1.183 | 1.4e-11, 1.186 | 9.67e-12, 1.188 | ota1_noise.kf_v2, flicker_exp |
 | comparator offset | mV | 0.103 | -0.015 | 0.015 | 0.015 | comp_offset.offset_mv (no mismatch) |
 | comparator hysteresis | mV | 0.1 | 0.1 | 0.1 | 0.1 | comp.hysteresis_mv (a bound: the smallest step tried) |
-| int1 offset, chopped and unchopped | uV | -54, -96 | -59, -78 | -30, -74 | -104, -93 | int1_offset.offset_chop_uv, offset_nochop_uv (no mismatch) |
+| int1 offset, chopped and unchopped | uV | -219, +5 | -208, +5 | -192, -3 | -248, +50 | int1_offset.offset_chop_uv, offset_nochop_uv (no mismatch) |
 
-The model's own figures at each corner (tt, ss_cold, ss_hot, ff_cold),
-OTA1 chopped: SNDR 90.18, 91.19, 89.84 and 90.74 dB; unchopped 88.36, 89.49,
-88.00 and 89.08 dB (row chop_gain: 1.65 dB or more); dynamic range 91.34,
-92.35, 91.04 and 91.91 dB, unchopped 89.47, 90.54, 89.02 and 90.17 dB (row
-model_dr); SFDR 100.9 dB or more; means at -0.5, +0.3, +0.5 within 0.0002
-of the input at every corner, with int1's nominal offset of each mode from
-its own `int1_offset` run.
+The model's own figures at each corner (tt, ss_cold, ss_hot, ff_cold; CI
+run of commit 1f42270), OTA1 chopped: SNDR 90.21, 91.20, 89.84 and 90.77
+dB; unchopped 88.39, 89.54, 87.97 and 89.13 dB (row chop_gain: 1.64 dB or
+more); dynamic range 91.32, 92.29, 91.02 and 91.93 dB, unchopped 89.44,
+90.57, 89.06 and 90.22 dB (row model_dr); SFDR 101.0 dB or more; means at
+-0.5, +0.3, +0.5 within 0.00035 of the input at every corner, with int1's
+nominal offset of each mode from its own `int1_offset` run.
 
 In-band noise, input-referred (V^2; the signal at -6 dBFS is 0.101 V^2):
 
@@ -261,7 +271,7 @@ and routes it at the 1 MHz clock with a 5 % derate at the slow (ss, 100 C,
   for about an inverter's delay: the comparator's latch reset moves D under
   P2D and the DAC decodes D alone (both_on_max 0.71 in a bench that did so;
   design notes). Listed as dac_reset_gate; the benches assert RST in phase 1.
-- offset_nochop, a stretch row, reads @NOCHOP3S@ 3 sigma against OTA1's own
+- offset_nochop, a stretch row, reads 5.45 mV 3 sigma against OTA1's own
   4.5 mV budget (the mirrored core; 3.07 mV on the core before it, with 16
   cycles a part); not investigated further in this stage.
 - The cost table's caps that the run misses, if any, are in the README
