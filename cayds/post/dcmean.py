@@ -84,15 +84,20 @@ def read_parts(folder: Path, cycles: list[int] | None = None) -> list[Run]:
     return runs
 
 
-def input_windows(run: Run, vref: float, half: float) -> list[tuple[int, int, float]]:
-    """A part's windows: (first cycle, decisions, u) for each stretch of its
-    decisions over which the input the modulator converts stays the same: u
-    is the multiplexer's differential input at each phase-1 end over Vref,
-    negated while SW is high (the benches move SW in phase 2)."""
+def part_inputs(run: Run, vref: float, half: float) -> np.ndarray:
+    """The input the modulator converts at each of a part's decisions: the
+    multiplexer's differential input at each phase-1 end over Vref, negated
+    while SW is high (the benches move SW in phase 2)."""
     t = run.rec["t"]
     span = run.ends[run.first:run.first + run.cycles]
     u = sample_at(t, run.rec["uv"], span) / vref
-    u = np.where(sample_at(t, run.rec["swv"], span) > half, -u, u)
+    return np.where(sample_at(t, run.rec["swv"], span) > half, -u, u)
+
+
+def input_windows(run: Run, vref: float, half: float) -> list[tuple[int, int, float]]:
+    """A part's windows: (first cycle, decisions, u) for each stretch of its
+    decisions over which part_inputs stays the same."""
+    u = part_inputs(run, vref, half)
     cuts = np.flatnonzero(np.abs(np.diff(u)) > 1e-6) + 1
     bounds = np.concatenate([[0], cuts, [u.size]])
     return [(run.first + int(a), int(b - a), float(np.round(u[a], 6)))

@@ -37,7 +37,7 @@ def read_int1(folder: Path) -> object:
 def part_drifts(rec, half: float, parts=PARTS, settle: int = 0) -> dict[str, Part]:
     """{part: Part} of a run of one part a reset, in the order of parts.
 
-    Each part runs from a reset's first free cycle, less settle cycles, over
+    Each part runs from settle cycles after a reset's first free cycle, over
     the same whole number of 0, 1, 1, 0 patterns (the run's shortest part);
     D must follow the pattern or its half-turn 1, 0, 0, 1, and CHOP and SW
     must be the part's.
